@@ -12,21 +12,15 @@ export PDK_ROOT PDK
 CELLS    := gt_bias gt_amp gt_tgate gt_envdet gt_comp gt_clkgen
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all schematics netlists rtl test signoff channel carrier-phase clean
+.PHONY: all netlists rtl test channel carrier-phase clean
 
 all: netlists rtl
-
-# ---------------------------------------------------------------- schematics
-# Every leaf sheet but gt_tgate is typed out from its table in xschem/generate.
-
-schematics:
-	for script in xschem/generate/gt_*.py; do $(PYTHON) -B $$script || exit 1; done
 
 # ---------------------------------------------------------------- netlists
 # xschem needs ~/.xschem to exist, and an in-memory undo buffer when several
 # instances start at once, or it can exit with no netlist.
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/gt_biquad.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -34,6 +28,11 @@ build/netlist/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# the core of signoff/biquad.toml, with the cells that it instantiates
+build/netlist/gt_biquad.spice: spice/gt_biquad.spice build/netlist/gt_amp.spice build/netlist/gt_tgate.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 # ---------------------------------------------------------------- logic
 
@@ -82,6 +81,7 @@ carrier-phase: netlists rtl
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/biquad.toml
 	signoff run signoff/channel.toml
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending

@@ -75,6 +75,7 @@ save vdd_fast vdd_slow vprobe_fast#branch vprobe_slow#branch vprobe_live#branch
 save vbias_live#branch vresistor#branch vref_in_live vref_out_live kelvin
 
 tran 20n 1.06m 0 2u
+rusage all
 
 let last = length(time) - 1
 let resistor = abs(0.0629 / vresistor#branch[last])

@@ -18,6 +18,7 @@
 * ---------------------------------------------------------------- supply
 vsupply  supply        0  pwl(0 0 1u {vdd})
 rsupply  supply        vdd  1
+cdecouple vdd           0    100p
 
 * ---------------------------------------------------------------- clock
 * p1 is clk high

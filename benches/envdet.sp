@@ -56,12 +56,12 @@ meas tran carrier_off avg difference from=10u to=11u
 meas tran carrier_on  avg difference from=30u to=31u
 meas tran supply      avg i(vground_det) from=10u to=11u
 meas tran bias        avg i(vmeter) from=10u to=11u
-* env falls while the carrier is on, so step_mv is negative
-let step_mv   = (carrier_on - carrier_off)*1000
+* env falls while the carrier is on, so step_mv is taken positive for a fall
+let step_mv   = (carrier_off - carrier_on)*1000
+let step_abs  = abs(carrier_on - carrier_off)
 let offset_mv = carrier_off*1000
 let idd_ua    = supply*1e6
 let ibias_ua  = bias*1e6
-let step_abs  = abs(carrier_on - carrier_off)
 
 * Ripple is taken in phase 2 of the last period, while the sampling
 * capacitor is off env, over two carrier periods less a fitted line,
@@ -83,6 +83,7 @@ echo "ripple_pct = $&ripple_pct"
 echo "offset_mv = $&tran1.offset_mv"
 echo "idd_ua = $&tran1.idd_ua"
 echo "ibias_ua = $&tran1.ibias_ua"
+rusage all
 .endc
 
 .end

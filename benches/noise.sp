@@ -10,30 +10,13 @@ noise  estimate of the noise at bp from .noise with frozen clocks
 * function of the biquad paper, equation 16, refers the charges of each
 * integrator to bp.
 
-.include $ROOT/spice/gt_biquad.spice
-.include $ROOT/benches/trim_codes.spice
-
-.param phase_one = 1
+.param phases = 1
 
 * ---------------------------------------------------------------- supply
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-* ---------------------------------------------------------------- bias
-xbias   vdd 0 ibias1 ibias2 ibias_env vref_in vref_out gt_bias
-xenv    ibias_env ibias_env 0 0 sg13_lv_nmos w=32u l=2u ng=4
-
-* ---------------------------------------------------------------- frozen clocks
-* The phase lines are held by DC sources, so that they add no noise.
-vp1     p1     0 {vdd*phase_one}
-vp1b    p1b    0 {vdd*(1-phase_one)}
-vp1d    p1d    0 {vdd*phase_one}
-vp1db   p1db   0 {vdd*(1-phase_one)}
-vp2     p2     0 {vdd*(1-phase_one)}
-vp2b    p2b    0 {vdd*phase_one}
-vp2d    p2d    0 {vdd*(1-phase_one)}
-vp2db   p2db   0 {vdd*phase_one}
-vstrobe strobe 0 0
+* ---------------------------------------------------------------- reset
 vrun    rst_n  0 {vdd}
 
 * ---------------------------------------------------------------- input
@@ -42,16 +25,12 @@ vref    ref_source 0 dc {vdd-0.2} ac 1
 rref    ref_source vin_ref 10k
 rin     ref_source vin     10k
 
-* ---------------------------------------------------------------- filter
-xdut    vdd 0 vin vin_ref bp vref_in vref_out ibias1 ibias2 rst_n
-+ p1 p1b p1d p1db p2 p2b p2d p2db
-+ t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0 t4_4 t4_3 t4_2 t4_1 t4_0
-+ gt_biquad
+* ---------------------------------------------------------------- biquad
+* The fixture holds the phase lines by DC sources, so that they add no noise.
+.include $ROOT/spice/gt_biquad.spice
+.include $ROOT/benches/biquad_fixture.spice
 xtrim   vdd 0 t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0 t4_4 t4_3 t4_2 t4_1 t4_0
 + gt_trim_chosen
-* comparator input as load
-xslicer vdd 0 bp vth strobe p1 p1b rst_n cmp gt_comp
-vth     vth vref_out dc 15m
 
 * ---------------------------------------------------------------- DC paths
 * With the clocks frozen the summing nodes touch only capacitors and gates,
@@ -65,6 +44,11 @@ lout2   bp       hold2   1g
 eout2   hold2    xdut.n2 vref_out vref_in 1
 lx1     xdut.x1  vref_in 1g
 lx2     xdut.x2  vref_in 1g
+* The comparator's holding capacitors are held at what they track in p1.
+* In p2 nothing but leakage touched them, and the operating point failed at
+* slow_cold.
+lholdp  xslicer.hold_p bp  1g
+lholdn  xslicer.hold_n vth 1g
 
 * ---------------------------------------------------------------- checks
 * An rppd resistor fed by a noiseless current must show 4kTR.
@@ -81,18 +65,101 @@ set num_threads=1
 * ---------------------------------------------------------------- constants
 * Ideal capacitor values of the biquad paper in units of C1 = 100 fF. They
 * are within 4% of the built ones and put the ideal pole at fp with Q 16.
-set c1 = 1
-set c2 = 11.97
-set c3 = 2.533
-set c4 = 1.195
-set c5 = 14.953
-set c6 = 1
-set ch = 1
+set c1   = 1
+set c2   = 11.97
+set c3   = 2.533
+set c4   = 1.195
+set c5   = 14.953
+set c6   = 1
+set ch   = 1
 set unit = 100e-15
 * Below fs/10 the holding capacitors' double sampling removes most of the
 * amplifiers' flicker noise, so the integral starts there. It ends far above
-* every switch and amplifier pole.
+* every switch and amplifier pole. A summary point after the band makes
+* .noise keep each device's integrated noise.
 set band = "dec 20 100k 100g"
+* comparator threshold above vref_out, and offsets of biquad and comparator
+set threshold_mv = 15
+set offset_mv    = 5
+
+* ---------------------------------------------------------------- sampling runs
+* One .noise run for each capacitor and phase in which it samples. In p1 C4
+* joins bp to the first summing node, C3, C5 and C6 sample vin_ref, v1 and
+* vref_out against vref_in, and Ch2 takes the second amplifier's input
+* error. In p2 C4 is parked on the references, C3, C5 and C6 work into the
+* second summing node, and Ch1 takes the first amplifier's input error.
+set run_phase      = ( 1    1    1    1    1    2    2    2    2    2    )
+set run_plus       = ( x1   x2   x2   x2   x2   x1   x2   x2   x2   x1   )
+set run_minus      = ( s4   s3   s5   s6   n2   s4   s3   s5   s6   n1   )
+set run_units      = ( $c4  $c3  $c5  $c6  $ch  $c4  $c3  $c5  $c6  $ch  )
+set run_integrator = ( 1    2    2    2    2    1    2    2    2    1    )
+set run_label      = ( C4   C3   C5   C6   Ch2  C4   C3   C5   C6   Ch1  )
+
+* ---------------------------------------------------------------- devices
+* ngspice's total line of each OSDI device is wrong, so a device's noise is
+* the sum of its parts. A device missing here stops the run, and the share
+* of the estimate that the list covers is printed. Each lookup scans the
+* whole plot, so the MOS parts that the kit's cards leave at zero (edge,
+* well, junction and access resistances) are skipped, which halves the run.
+set mos_parts = ( flicker idid igd igs igig ibd ibs rgate )
+set nmos = ( xenv )
+set pmos = ( )
+set rppd = ( xbias.xr1 xbias.xro )
+set resistors = ( rin rref rsupply )
+
+* amplifiers
+foreach amplifier xdut.xamp1 xdut.xamp2
+  foreach device xmnc xmnb xmnp xmcp xmn1 xmc1 xmn2 xmc2 xmn3 xmn6 xmc6
+    set nmos = ( $nmos {$amplifier}.$device )
+  end
+  foreach device xmpb xmpt xmps xmp1 xmp2
+    set pmos = ( $pmos {$amplifier}.$device )
+  end
+  set rppd      = ( $rppd {$amplifier}.xrl {$amplifier}.xrz )
+  set resistors = ( $resistors r.{$amplifier}.xcc.r1 )
+end
+
+* bias
+foreach device xmca xmna xmcb xmnb xmnc xmss xmsk xmrs xmri xmnf xmni xmnr xmcs xmns
+  set nmos = ( $nmos xbias.$device )
+end
+foreach device xmpa xmpb xmpc xmsp xmo1 xmo2 xmo3 xmo4 xmo5 xmo6 xmrd xmpf
+  set pmos = ( $pmos xbias.$device )
+end
+set resistors = ( $resistors r.xbias.xci.r1 r.xbias.xco.r1 )
+
+* switches and capacitors of the biquad
+foreach device xs1a xs1b xs1c xs2a xs2b xs2c xd1ax xd1ac xd1bc xd1bn xd1cx xd2ax xd2ac xd2bc xd2bn xd2cx xrinv
+  set nmos = ( $nmos xdut.$device )
+end
+set pmos = ( $pmos xdut.xrinp )
+foreach gate xs3a xs3b xs4a xs4b xs5a xs5b xs6a xs6b xsd6 xsdx
+  set nmos = ( $nmos xdut.{$gate}.xm1 )
+  set pmos = ( $pmos xdut.{$gate}.xm2 )
+end
+foreach capacitor xc1 xch1 xc2 xch2 xc3 xc4 xc5 xc6 xcd
+  set resistors = ( $resistors r.xdut.{$capacitor}.r1 )
+end
+foreach array c2 c3 c4
+  foreach bit 0 1 2 3 4
+    foreach device xon xoff xinvn
+      set nmos = ( $nmos xdut.xt{$array}_{$bit}.$device )
+    end
+    set pmos      = ( $pmos xdut.xt{$array}_{$bit}.xinvp )
+    set resistors = ( $resistors r.xdut.xt{$array}_{$bit}.xcap.r1 r.xtrim.r{$array}_{$bit} )
+  end
+end
+
+* comparator
+foreach device xm1 xm2 xm3 xm4 xm5 xm13 xm15 xm18 xm19 xm22 xm23 xm24 xm25 xm27
+  set nmos = ( $nmos xslicer.$device )
+end
+foreach device xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm14 xm16 xm17 xm20 xm21 xm26 xm28
+  set pmos = ( $pmos xslicer.$device )
+end
+set resistors = ( $resistors r.xslicer.xc9.r1 r.xslicer.xc10.r1 )
+
+set devices = ( $nmos $pmos $rppd $resistors )
 
 op
 let kt = boltz*v(kelvin)
@@ -100,109 +167,154 @@ let resistance = v(check)/1e-6
 set kt = "$&kt"
 set resistance = "$&resistance"
 
+* ---------------------------------------------------------------- noise gain
+* A charge q into the first integrator reaches bp as q C5/(C1 C2) z^-1/D(z),
+* and one into the second as q (1 - z^-1)/(C2 D(z)). The gain of a white
+* sequence is the mean square of that response over the Nyquist band.
+let points       = 20000
+let omega        = (vector(points) + 0.5)*pi/points
+let zinv         = exp(-j(omega))
+let damping      = $c6/$c2
+let coupling     = $c4*$c5/($c1*$c2)
+let denominator  = (1 + damping) - (2 + damping - coupling)*zinv + zinv*zinv
+let gain_first   = mean(mag($c5/($c1*$c2*$unit)*zinv/denominator)^2)
+let gain_second  = mean(mag((1 - zinv)/($c2*$unit*denominator))^2)
+set gain_first   = "$&gain_first"
+set gain_second  = "$&gain_second"
+let zeros        = vector($#devices)*0
+set powers       = ( $&zeros )
+
 * ---------------------------------------------------------------- rppd check
+* An rppd resistor fed by a noiseless current must show 4kTR.
 noise v(check) icheck lin 11 1meg 2meg
 let ratio = onoise_total/sqrt(4*$kt*$resistance*1e6)
 echo "rppd noise against 4kTR, an amplitude ratio: $&ratio"
 destroy all
 
-* ---------------------------------------------------------------- p1
-* In p1 C4 joins out to the first summing node, C3, C5 and C6 sample
-* vin_ref, v1 and vref_out against vref_in, and Ch2 takes the second
-* amplifier's input error.
-noise v(xdut.x1,xdut.s4) vref $band
-let sampled = onoise_total^2
-set c4_p1 = "$&sampled"
-destroy all
-noise v(xdut.x2,xdut.s3) vref $band
-let sampled = onoise_total^2
-set c3_p1 = "$&sampled"
-destroy all
-noise v(xdut.x2,xdut.s5) vref $band
-let sampled = onoise_total^2
-set c5_p1 = "$&sampled"
-destroy all
-noise v(xdut.x2,xdut.s6) vref $band
-let sampled = onoise_total^2
-set c6_p1 = "$&sampled"
-destroy all
-noise v(xdut.x2,xdut.n2) vref $band
-let sampled = onoise_total^2
-set ch2_p1 = "$&sampled"
-destroy all
-
-* ---------------------------------------------------------------- p2
-* In p2 C4 is parked on the references, C3, C5 and C6 work into the second
-* summing node, and Ch1 takes the first amplifier's input error.
-alterparam phase_one = 0
-reset
-noise v(xdut.x1,xdut.s4) vref $band
-let sampled = onoise_total^2
-set c4_p2 = "$&sampled"
-destroy all
-noise v(xdut.x2,xdut.s3) vref $band
-let sampled = onoise_total^2
-set c3_p2 = "$&sampled"
-destroy all
-noise v(xdut.x2,xdut.s5) vref $band
-let sampled = onoise_total^2
-set c5_p2 = "$&sampled"
-destroy all
-noise v(xdut.x2,xdut.s6) vref $band
-let sampled = onoise_total^2
-set c6_p2 = "$&sampled"
-destroy all
-noise v(xdut.x1,xdut.n1) vref $band
-let sampled = onoise_total^2
-set ch1_p2 = "$&sampled"
-destroy all
-
-* ---------------------------------------------------------------- kT/C check
-let ktc_c4_p1  = $c4_p1*$c4*$unit/$kt
-let ktc_c4_p2  = $c4_p2*$c4*$unit/$kt
-let ktc_ch1_p2 = $ch1_p2*$ch*$unit/$kt
-let ktc_c3_p1  = $c3_p1*$c3*$unit/$kt
-let ktc_c3_p2  = $c3_p2*$c3*$unit/$kt
-let ktc_c5_p1  = $c5_p1*$c5*$unit/$kt
-let ktc_c5_p2  = $c5_p2*$c5*$unit/$kt
-let ktc_c6_p1  = $c6_p1*$c6*$unit/$kt
-let ktc_c6_p2  = $c6_p2*$c6*$unit/$kt
-let ktc_ch2_p1 = $ch2_p1*$ch*$unit/$kt
-echo "sampled noise power in units of kT/C, an estimate:"
-echo "  C4  p1 $&ktc_c4_p1  p2 $&ktc_c4_p2"
-echo "  Ch1 p2 $&ktc_ch1_p2"
-echo "  C3  p1 $&ktc_c3_p1  p2 $&ktc_c3_p2"
-echo "  C5  p1 $&ktc_c5_p1  p2 $&ktc_c5_p2"
-echo "  C6  p1 $&ktc_c6_p1  p2 $&ktc_c6_p2"
-echo "  Ch2 p1 $&ktc_ch2_p1"
-
-* ---------------------------------------------------------------- charges
+* ---------------------------------------------------------------- runs
 * Each capacitor samples once in each phase, and both samples reach the
 * integrator it feeds. A holding capacitor samples in its holding phase only.
-let charge_first  = ($c4*$unit)^2*($c4_p1 + $c4_p2) + ($ch*$unit)^2*$ch1_p2
-let charge_second = ($c3*$unit)^2*($c3_p1 + $c3_p2) + ($c5*$unit)^2*($c5_p1 + $c5_p2)
-let charge_second = charge_second + ($c6*$unit)^2*($c6_p1 + $c6_p2) + ($ch*$unit)^2*$ch2_p1
+echo "sampled noise of each capacitor, in kT/C and in mV rms at bp, an estimate:"
+set power_first  = 0
+set power_second = 0
+set power_ktc    = 0
+set run = 1
+while $run le 10
+  set phase      = $run_phase[$run]
+  set plus       = $run_plus[$run]
+  set minus      = $run_minus[$run]
+  set units      = $run_units[$run]
+  set integrator = $run_integrator[$run]
+  set label      = $run_label[$run]
+  if $run eq 6
+    alterparam phases = 2
+    reset
+  end
+  noise v(xdut.{$plus},xdut.{$minus}) vref $band 1
 
-* ---------------------------------------------------------------- noise gain
-* A charge q into the first integrator reaches bp as q C5/(C1 C2) z^-1/D(z),
-* and one into the second as q (1 - z^-1)/(C2 D(z)). The gain of a white
-* sequence is the rms of that response over the Nyquist band.
-let points      = 20000
-let omega       = (vector(points) + 0.5)*pi/points
-let zinv        = exp(-j(omega))
-let damping     = $c6/$c2
-let coupling    = $c4*$c5/($c1*$c2)
-let denominator = (1 + damping) - (2 + damping - coupling)*zinv + zinv*zinv
-let gain_first  = $c5/($c1*$c2*$unit)*zinv/denominator
-let gain_second = (1 - zinv)/($c2*$unit*denominator)
-let power_first  = charge_first*mean(mag(gain_first)^2)
-let power_second = charge_second*mean(mag(gain_second)^2)
+  let capacitance = $units*$unit
+  let gain        = $gain_second
+  if $integrator eq 1
+    let gain = $gain_first
+  end
+  let weight  = capacitance^2*gain
+  let at_bp   = weight*onoise_total^2
+  let in_ktc  = onoise_total^2*capacitance/$kt
+  let shown_ktc = floor(10*in_ktc + 0.5)/10
+  let shown_mv  = floor(1e5*sqrt(at_bp) + 0.5)/100
+  echo "  $label p$phase  $&shown_ktc kT/C  $&shown_mv mV rms"
+  let ktc = $power_ktc + $kt*capacitance*gain
+  set power_ktc = "$&ktc"
+  if $integrator eq 1
+    let total = $power_first + at_bp
+    set power_first = "$&total"
+  else
+    let total = $power_second + at_bp
+    set power_second = "$&total"
+  end
 
-let first_mv     = 1000*sqrt(power_first)
-let second_mv    = 1000*sqrt(power_second)
-let noise_mv_rms = 1000*sqrt(power_first + power_second)
+  * per device
+  compose power values $powers
+  let index = 0
+  foreach device $nmos
+    let parts = 0
+    foreach part $mos_parts
+      let parts = parts + "onoise_total_n.{$device}.nsg13_lv_nmos_{$part}"^2
+    end
+    let power[index] = power[index] + weight*parts
+    let index = index + 1
+  end
+  foreach device $pmos
+    let parts = 0
+    foreach part $mos_parts
+      let parts = parts + "onoise_total_n.{$device}.nsg13_lv_pmos_{$part}"^2
+    end
+    let power[index] = power[index] + weight*parts
+    let index = index + 1
+  end
+  foreach device $rppd
+    let parts =         "onoise_total_n.{$device}.nr1_body 1/f noise"^2
+    let parts = parts + "onoise_total_n.{$device}.nr1_body thermal noise"^2
+    let parts = parts + "onoise_total_n.{$device}.nr1_end 1 parasitic shot noise"^2
+    let parts = parts + "onoise_total_n.{$device}.nr1_end 1 resistance thermal noise"^2
+    let parts = parts + "onoise_total_n.{$device}.nr1_end 2 parasitic shot noise"^2
+    let parts = parts + "onoise_total_n.{$device}.nr1_end 2 resistance thermal noise"^2
+    let power[index] = power[index] + weight*parts
+    let index = index + 1
+  end
+  foreach device $resistors
+    let power[index] = power[index] + weight*"onoise_total_{$device}"^2
+    let index = index + 1
+  end
+  set powers = ( $&power )
+
+  let next = $run + 1
+  set run = "$&next"
+  destroy all
+end
+
+* ---------------------------------------------------------------- contributors
+* Devices are ranked by their noise power at bp over all runs.
+compose power values $powers
+let estimate = $power_first + $power_second
+let covered  = 100*mean(power)*length(power)/estimate
+let shown    = floor(10*covered + 0.5)/10
+echo "the listed devices carry $&shown % of the estimated noise power"
+echo "largest contributors at bp, in mV rms and share of the noise power:"
+let rank = 1
+while rank le 5
+  let peak  = vecmax(power)
+  let index = 0
+  let found = 0
+  foreach device $devices
+    if found eq 0
+      if power[index] ge peak
+        let shown_mv    = floor(1e5*sqrt(peak) + 0.5)/100
+        let shown_share = floor(1000*peak/estimate + 0.5)/10
+        set place = "$&rank"
+        echo "  $place  $device  $&shown_mv mV  $&shown_share %"
+        let power[index] = -1
+        let found = 1
+      end
+    end
+    let index = index + 1
+  end
+  let rank = rank + 1
+end
+
+* ---------------------------------------------------------------- figures
+let first_mv        = 1000*sqrt($power_first)
+let second_mv       = 1000*sqrt($power_second)
+let noise_mv_rms    = 1000*sqrt(estimate)
+let ktc_mv_rms      = 1000*sqrt($power_ktc)
+let noise_margin_mv = 6*noise_mv_rms + $offset_mv
 echo "estimate from .noise with frozen clocks, not a periodic noise analysis"
 echo "first integrator $&first_mv mV rms, second integrator $&second_mv mV rms"
 echo "noise_mv_rms = $&noise_mv_rms"
+echo "hand sum of kT/C of every sample, same transfer"
+echo "ktc_mv_rms = $&ktc_mv_rms"
+echo "six times the noise plus $offset_mv mV of offsets, against the $threshold_mv mV threshold"
+echo "noise_margin_mv = $&noise_margin_mv"
+rusage all
 .endc
 .end

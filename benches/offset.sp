@@ -9,9 +9,7 @@ offset  biquad output offset after a reset release without input
 * within 3.5 mV of the mean over cycles 20 to 29 of a 30-cycle run, an error
 * of about a tenth of the offset, so ten cycles suffice near the limit.
 
-.include $ROOT/spice/gt_biquad.spice
-.include $ROOT/benches/trim_codes.spice
-
+.param phases  = 0
 .param release = 1u
 .param cycles  = 10
 .param stop    = {release + cycles*1u}
@@ -20,12 +18,7 @@ offset  biquad output offset after a reset release without input
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-* ---------------------------------------------------------------- bias and clocks
-xbias   vdd 0 ibias1 ibias2 ibias_env vref_in vref_out gt_bias
-xenv    ibias_env ibias_env 0 0 sg13_lv_nmos w=32u l=2u ng=4
-vclock  clock_source 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
-rclock  clock_source clk 1k
-xclock  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db strobe gt_clkgen
+* ---------------------------------------------------------------- reset
 vreset  reset_source 0 pwl(0 0 {release-1n} 0 {release} {vdd})
 rreset  reset_source rst_n 1k
 
@@ -35,16 +28,11 @@ vref    ref_source 0 {vdd-0.2}
 rref    ref_source vin_ref 10k
 rin     ref_source vin     10k
 
-* ---------------------------------------------------------------- filter
-xdut    vdd 0 vin vin_ref bp vref_in vref_out ibias1 ibias2 rst_n
-+ p1 p1b p1d p1db p2 p2b p2d p2db
-+ t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0 t4_4 t4_3 t4_2 t4_1 t4_0
-+ gt_biquad
+* ---------------------------------------------------------------- biquad
+.include $ROOT/spice/gt_biquad.spice
+.include $ROOT/benches/biquad_fixture.spice
 xtrim   vdd 0 t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0 t4_4 t4_3 t4_2 t4_1 t4_0
 + gt_trim_chosen
-* comparator input as load
-xslicer vdd 0 bp vth strobe p1 p1b rst_n cmp gt_comp
-vth     vth vref_out dc 15m
 
 * ---------------------------------------------------------------- operating point
 * The summing nodes touch only capacitors and gates, so the operating point
@@ -66,6 +54,7 @@ bholdx2 vref_in xdut.x2 i = (time <= 0) * 1u * (v(vref_in) - v(xdut.x2))
 set num_threads=1
 save bp vref_out
 run
+rusage all
 
 * ---------------------------------------------------------------- offset
 * bp is read 470 ns after each rising clock edge, at the end of p1, and the

@@ -13,6 +13,8 @@
 #                     one record, the second undoing the first
 # v(bp) is sampled at the step + offset + k/fs for k = 0, 1, ... to the record
 # end or the next step, and a damped sine is fitted from the third sample on.
+# Printed besides the errors are the fit's rms residual as a percent of the
+# first peak, and the difference of the two polarities in fp, in percent.
 
 import os
 import sys
@@ -24,6 +26,7 @@ from guelder_tone.fits import FitError, fit_damped_sine, sample_record, worse   
 from guelder_tone.records import RecordError, read_columns, read_echoes, require, run_folder   # noqa: E402
 
 MINIMUM_SAMPLES = 60
+PEAK_SAMPLES    = 10
 
 
 def ringdown_errors(record, fs_hz, start_s, stop_s=None):
@@ -36,8 +39,10 @@ def ringdown_errors(record, fs_hz, start_s, stop_s=None):
         fit = fit_damped_sine(samples, minimum=MINIMUM_SAMPLES)
     except FitError as error:
         raise RecordError(f"{record}: {error}") from None
+    first_peak = max(abs(value - fit["offset"]) for value in samples[2:2 + PEAK_SAMPLES])
     return (100.0 * (fit["fp_over_fs"] / IDEAL_FP_OVER_FS - 1.0),
-            100.0 * (fit["q"] / IDEAL_Q - 1.0))
+            100.0 * (fit["q"] / IDEAL_Q - 1.0),
+            100.0 * fit["rms"] / first_peak)
 
 
 def main():
@@ -54,8 +59,9 @@ def main():
     negative_s = negative_us * 1e-6 + offset_ns * 1e-9
     stop_s = negative_us * 1e-6 if negative_us > release_us else None
 
-    fp_pos, q_pos = ringdown_errors(os.path.join(folder, "ringdown.txt"), fs_hz, start_s, stop_s)
-    fp_neg, q_neg = ringdown_errors(os.path.join(folder, "ringdown_neg.txt"), fs_hz, negative_s)
+    fp_pos, q_pos, residual_pos = ringdown_errors(os.path.join(folder, "ringdown.txt"), fs_hz, start_s, stop_s)
+    fp_neg, q_neg, residual_neg = ringdown_errors(os.path.join(folder, "ringdown_neg.txt"), fs_hz, negative_s)
+    polarity = 100.0 * ((1.0 + fp_pos / 100.0) / (1.0 + fp_neg / 100.0) - 1.0)
 
     print(f"fp_err_pct_pos = {fp_pos:.6g}")
     print(f"q_err_pct_pos = {q_pos:.6g}")
@@ -63,6 +69,10 @@ def main():
     print(f"q_err_pct_neg = {q_neg:.6g}")
     print(f"fp_err_pct = {worse(fp_pos, fp_neg):.6g}")
     print(f"q_err_pct = {worse(q_pos, q_neg):.6g}")
+    print(f"residual_pct_pos = {residual_pos:.6g}")
+    print(f"residual_pct_neg = {residual_neg:.6g}")
+    print(f"residual_pct = {max(residual_pos, residual_neg):.6g}")
+    print(f"fp_polarity_pct = {polarity:.6g}")
 
 
 if __name__ == "__main__":

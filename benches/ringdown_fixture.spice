@@ -1,32 +1,28 @@
 * ---------------------------------------------------------------------------
-* ringdown_fixture.spice  biquad, bias, clocks and steps of the ring-down decks
+* ringdown_fixture.spice  supply, steps and analysis of the ring-down decks
 * ---------------------------------------------------------------------------
 * The filter leaves reset at release, and the input steps up at that moment.
 * Reset damps the pole to a Q near 2, and 20 us of it takes the power-up
 * transient below a millivolt. The input steps back down at negative; what is
 * left of the first ring has the same pole, so the second record is still one
 * damped sine. A 120 mV step rings at about 25 mV peak, inside the
-* amplifier's linear range. The deck adds the trim subcircuit, on the pins
-* t2_4 to t4_0, and the .control section.
+* amplifier's linear range. Each record lasts 64 cycles, since the fit takes
+* 60 samples after its first two; at tt the last 6 of 70 cycles moved fp by
+* under 0.01 % and Q by under 0.2 %. The deck includes the biquad and adds
+* the trim subcircuit on the pins t2_4 to t4_0.
 
-.include $ROOT/spice/gt_biquad.spice
-.include $ROOT/benches/trim_codes.spice
-
+.param phases    = 0
 .param step_v    = 0.12
 .param release   = 20u
-.param negative  = 90u
-.param stop      = 160u
+.param record    = 64u
+.param negative  = {release + record}
+.param stop      = {negative + record}
 
 * ---------------------------------------------------------------- supply
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 1
 
-* ---------------------------------------------------------------- bias and clocks
-xbias   vdd 0 ibias1 ibias2 ibias_env vref_in vref_out gt_bias
-xenv    ibias_env ibias_env 0 0 sg13_lv_nmos w=32u l=2u ng=4
-vclock  clock_source 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
-rclock  clock_source clk 1k
-xclock  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db strobe gt_clkgen
+* ---------------------------------------------------------------- reset
 vreset  reset_source 0 pwl(0 0 {release-1n} 0 {release} {vdd})
 rreset  reset_source rst_n 1k
 
@@ -38,18 +34,39 @@ vstep   step_source 0 pwl(0 {vdd-0.2} {release} {vdd-0.2} {release+10n} {vdd-0.2
 +                        {negative} {vdd-0.2+step_v} {negative+10n} {vdd-0.2})
 rstep   step_source vin 10k
 
-* ---------------------------------------------------------------- filter
-xdut    vdd 0 vin vin_ref bp vref_in vref_out ibias1 ibias2 rst_n
-+ p1 p1b p1d p1db p2 p2b p2d p2db
-+ t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0 t4_4 t4_3 t4_2 t4_1 t4_0
-+ gt_biquad
-
-* comparator input as load
-xslicer vdd 0 bp vth strobe p1 p1b rst_n cmp gt_comp
-vth     vth vref_out dc 15m
+* ---------------------------------------------------------------- biquad
+.include $ROOT/benches/biquad_fixture.spice
 
 * The run starts from a supply ramp with every node at zero, because the
 * operating point of the clocked circuit, whose summing nodes touch only
 * capacitors and gates, does not always converge.
-.tran 5n {stop} uic
+.tran 5n {stop} 0 20n uic
 
+* ---------------------------------------------------------------- fit inputs
+.meas tran release_us       param='release*1e6'
+.meas tran negative_step_us param='negative*1e6'
+
+* ---------------------------------------------------------------- analysis
+.control
+set num_threads=1
+save bp vref_out vref_in xdut.v1 vin vin_ref p1 p2
+echo "fs_hz = 1e6"
+echo "sample_offset_ns = 470"
+run
+rusage all
+let ring = v(bp)
+wrdata ringdown.txt ring
+wrdata ringdown_neg.txt ring
+
+* references at the sampling instants, for reference_residual.py
+let reference_out  = v(vref_out)
+let reference_in   = v(vref_in)
+let integrator_one = v(xdut.v1)
+let integrator_two = v(bp)
+let input          = v(vin) - v(vin_ref)
+let clock_p1       = v(p1)
+let clock_p2       = v(p2)
+set wr_singlescale
+set wr_vecnames
+wrdata references.txt reference_out reference_in integrator_one integrator_two input clock_p1 clock_p2
+.endc

@@ -3,22 +3,11 @@ ringdown_mid  pole Q of the bandpass at mid-code trim
 * ringdown_mid.sp  biquad ring-down with every trim array at mid code
 * ---------------------------------------------------------------------------
 
+.include $ROOT/spice/gt_biquad.spice
 .include $ROOT/benches/ringdown_fixture.spice
 
 * every array at mid code, the re-centred capacitor values
 xtrim   vdd 0 t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0 t4_4 t4_3 t4_2 t4_1 t4_0
 + gt_trim_mid
 
-.control
-set num_threads=1
-save bp
-echo "fs_hz = 1e6"
-echo "sample_offset_ns = 470"
-echo "release_us = 20"
-echo "negative_step_us = 90"
-run
-let ring = v(bp)
-wrdata ringdown.txt ring
-wrdata ringdown_neg.txt ring
-.endc
 .end

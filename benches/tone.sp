@@ -2,32 +2,26 @@ tone  peak gain of the bandpass from a steady tone at fp
 * ---------------------------------------------------------------------------
 * tone.sp  biquad peak gain from a steady sine at fp
 * ---------------------------------------------------------------------------
-* The sine starts at the reset release and bp is fitted from cycle 125 on.
-* Five cycles of reset let the start-up ring decay, since after one cycle it
-* still left 0.7 mV rms in the fit. The fit needs 20 periods of the tone
-* after cycle 125, 98 cycles, so the run lasts 225 cycles after the release.
-* At 9 mV the output stays under 30 mV peak, inside the amplifier's linear
-* range.
+* The sine starts at the reset release, and bp is fitted from the third
+* cycle on with the ring at the pole that the start leaves, so the run lasts
+* 100 cycles after the release. At tt that fit moved Hp by under 0.01 % from
+* the plain sine fit of cycles 125 to 224 of a longer run. Five cycles of
+* reset let the start-up ring decay, since after one cycle it still left
+* 0.7 mV rms in the fit. At 9 mV the output stays under 30 mV peak, inside
+* the amplifier's linear range.
 
-.include $ROOT/spice/gt_biquad.spice
-.include $ROOT/benches/trim_codes.spice
-
+.param phases    = 0
 .param release   = 5u
 .param tone_hz   = 204.31k
 .param amplitude = 9m
-.param cycles    = 225
+.param cycles    = 100
 .param stop      = {release + cycles*1u}
 
 * ---------------------------------------------------------------- supply
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-* ---------------------------------------------------------------- bias and clocks
-xbias   vdd 0 ibias1 ibias2 ibias_env vref_in vref_out gt_bias
-xenv    ibias_env ibias_env 0 0 sg13_lv_nmos w=32u l=2u ng=4
-vclock  clock_source 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
-rclock  clock_source clk 1k
-xclock  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db strobe gt_clkgen
+* ---------------------------------------------------------------- reset
 vreset  reset_source 0 pwl(0 0 {release-1n} 0 {release} {vdd})
 rreset  reset_source rst_n 1k
 
@@ -38,16 +32,11 @@ rref    ref_source vin_ref 10k
 vtone   tone_source 0 sin({vdd-0.2} {amplitude} {tone_hz} {release})
 rtone   tone_source vin 10k
 
-* ---------------------------------------------------------------- filter
-xdut    vdd 0 vin vin_ref bp vref_in vref_out ibias1 ibias2 rst_n
-+ p1 p1b p1d p1db p2 p2b p2d p2db
-+ t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0 t4_4 t4_3 t4_2 t4_1 t4_0
-+ gt_biquad
+* ---------------------------------------------------------------- biquad
+.include $ROOT/spice/gt_biquad.spice
+.include $ROOT/benches/biquad_fixture.spice
 xtrim   vdd 0 t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0 t4_4 t4_3 t4_2 t4_1 t4_0
 + gt_trim_chosen
-* comparator input as load
-xslicer vdd 0 bp vth strobe p1 p1b rst_n cmp gt_comp
-vth     vth vref_out dc 15m
 
 * ---------------------------------------------------------------- operating point
 * The summing nodes touch only capacitors and gates, so the operating point
@@ -79,6 +68,7 @@ save bp
 echo "fs_hz = 1e6"
 echo "sample_offset_ns = 470"
 run
+rusage all
 wrdata tone.txt v(bp)
 .endc
 .end

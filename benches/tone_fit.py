@@ -10,9 +10,11 @@
 #             "release_us = <us>", "tone_step_mv = <mV>" (the keyed step) and
 #             "tone_input_mv = <mV>" (peak of the keying's fundamental); optional
 #             "tone_start_us" (default the release) and "tone_hz" (default fp)
-# v(bp) is sampled at tone start + offset + k/fs, and a sine of the tone
-# frequency is fitted from sample 125 on. Gain = bp amplitude / tone_input_mv,
-# which cannot exceed 2/pi of tone_step_mv.
+# v(bp) is sampled at tone start + offset + k/fs. From the third sample on, a
+# sine of the tone frequency is fitted together with the decaying ring at the
+# pole that the start of the tone leaves, so the record need not outlast the
+# ring. Gain = bp amplitude / tone_input_mv, which cannot exceed 2/pi of
+# tone_step_mv.
 
 import math
 import os
@@ -21,10 +23,11 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
 from guelder_tone.charge_model import IDEAL_FP_OVER_FS, IDEAL_HP   # noqa: E402
-from guelder_tone.fits import FitError, fit_tone, sample_record   # noqa: E402
+from guelder_tone.fits import FitError, fit_tone_with_pole, sample_record   # noqa: E402
 from guelder_tone.records import RecordError, read_columns, read_echoes, require, run_folder   # noqa: E402
 
-SETTLING_CYCLES = 125
+FIRST_SAMPLE    = 2
+MINIMUM_SAMPLES = 90
 
 
 def main():
@@ -46,7 +49,7 @@ def main():
     time, bp = read_columns(record)
     try:
         samples = sample_record(time, bp, start_us * 1e-6 + offset_ns * 1e-9, 1.0 / fs_hz)
-        fit = fit_tone(samples, tone_hz / fs_hz, first=SETTLING_CYCLES)
+        fit = fit_tone_with_pole(samples, tone_hz / fs_hz, first=FIRST_SAMPLE, minimum=MINIMUM_SAMPLES)
     except FitError as error:
         raise RecordError(f"{record}: {error}") from None
 

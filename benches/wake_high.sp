@@ -16,6 +16,7 @@ set num_threads=1
 set xtrtol=7
 save bp vref_out xchannel.cmp wake_level
 run
+rusage all
 
 * ---------------------------------------------------------------- measures
 let high       = v(wake_level) gt 0.5

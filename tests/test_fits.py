@@ -144,6 +144,97 @@ def test_tone_with_nan_fails():
         fits.fit_tone(record, FP_OVER_FS, first=125)
 
 
+# ---------------------------------------------------------------- tone with its ring
+
+def started_tone(count, amplitude=0.0285, phase=-0.7, offset=0.85, frequency=FP_OVER_FS,
+                 fp_over_fs=FP_OVER_FS * 1.004, q=Q * 0.98):
+    """A tone started from rest: the steady sine less the ring at the pole that cancels it at n = 0."""
+    log_radius = -math.pi * fp_over_fs / q
+    angle = math.sqrt((2 * math.pi * fp_over_fs) ** 2 - log_radius ** 2)
+    n = np.arange(count)
+    steady = amplitude * np.cos(2 * math.pi * frequency * n + phase)
+    ring = amplitude * np.exp(log_radius * n) * np.cos(angle * n + phase)
+    return steady - ring + offset
+
+
+def test_tone_with_pole_returns_tone_and_pole():
+    fit = fits.fit_tone_with_pole(started_tone(100), FP_OVER_FS, first=2)
+    assert fit["amplitude"] == pytest.approx(0.0285, rel=1e-9)
+    assert fit["phase"] == pytest.approx(-0.7, abs=1e-9)
+    assert fit["offset"] == pytest.approx(0.85, abs=1e-9)
+    assert fit["fp_over_fs"] == pytest.approx(FP_OVER_FS * 1.004, rel=1e-9)
+    assert fit["q"] == pytest.approx(Q * 0.98, rel=1e-8)
+
+
+def test_tone_with_pole_needs_no_settling():
+    # the plain fit of the same 100 samples from sample 2 is far off
+    record = started_tone(100)
+    plain = fits.fit_tone(record, FP_OVER_FS, first=2)["amplitude"]
+    assert abs(plain / 0.0285 - 1) > 0.05
+    assert fits.fit_tone_with_pole(record, FP_OVER_FS, first=2)["amplitude"] == pytest.approx(0.0285, rel=1e-9)
+
+
+def test_tone_with_pole_amplitude_scales_with_the_record():
+    single = fits.fit_tone_with_pole(started_tone(100, amplitude=0.01), FP_OVER_FS, first=2)["amplitude"]
+    double = fits.fit_tone_with_pole(started_tone(100, amplitude=0.02), FP_OVER_FS, first=2)["amplitude"]
+    assert single == pytest.approx(0.01, rel=1e-9)
+    assert double == pytest.approx(0.02, rel=1e-9)
+
+
+def test_tone_with_pole_shows_the_sign_in_the_phase():
+    upright = fits.fit_tone_with_pole(started_tone(100, offset=0.0), FP_OVER_FS, first=2)
+    inverted = fits.fit_tone_with_pole(-started_tone(100, offset=0.0), FP_OVER_FS, first=2)
+    assert inverted["amplitude"] == pytest.approx(upright["amplitude"], rel=1e-9)
+    assert abs(math.remainder(inverted["phase"] - upright["phase"], 2 * math.pi)) == pytest.approx(math.pi, abs=1e-9)
+
+
+def test_tone_with_pole_takes_a_tone_without_ring():
+    record = 0.0316 * np.cos(2 * math.pi * FP_OVER_FS * np.arange(100) - 1.1) + 0.85
+    fit = fits.fit_tone_with_pole(record, FP_OVER_FS, first=2)
+    assert fit["amplitude"] == pytest.approx(0.0316, rel=1e-9)
+
+
+def test_tone_with_pole_survives_noise():
+    generator = np.random.default_rng(11)
+    record = started_tone(100) + generator.normal(0.0, 50e-6, 100)
+    fit = fits.fit_tone_with_pole(record, FP_OVER_FS, first=2)
+    assert fit["amplitude"] == pytest.approx(0.0285, rel=5e-3)
+
+
+def test_tone_with_pole_read_at_the_wrong_phase_fails():
+    first = started_tone(100)
+    second = 0.85 + 0.05 * (-1.0) ** np.arange(100)
+    time, value = staircase(first, second, 10e-6, 1e-6)
+    right = fits.sample_record(time, value, 10.4e-6, 1e-6)
+    assert fits.fit_tone_with_pole(right, FP_OVER_FS, first=2)["amplitude"] == pytest.approx(0.0285, rel=1e-9)
+    wrong = fits.sample_record(time, value, 10.9e-6, 1e-6)
+    with pytest.raises(fits.FitError, match="does not fit"):
+        fits.fit_tone_with_pole(wrong, FP_OVER_FS, first=2)
+
+
+def test_short_tone_with_pole_fails():
+    with pytest.raises(fits.FitError, match="at least 90"):
+        fits.fit_tone_with_pole(started_tone(91), FP_OVER_FS, first=2, minimum=90)
+
+
+def test_tone_with_pole_with_nan_fails():
+    record = started_tone(100)
+    record[50] = np.nan
+    with pytest.raises(fits.FitError, match="not a number"):
+        fits.fit_tone_with_pole(record, FP_OVER_FS, first=2)
+
+
+def test_flat_tone_with_pole_fails():
+    with pytest.raises(fits.FitError, match="flat"):
+        fits.fit_tone_with_pole(np.full(100, 0.85), FP_OVER_FS, first=2)
+
+
+def test_noise_is_not_a_tone():
+    generator = np.random.default_rng(5)
+    with pytest.raises(fits.FitError, match="does not fit"):
+        fits.fit_tone_with_pole(0.85 + generator.normal(0.0, 1e-3, 100), FP_OVER_FS, first=2)
+
+
 # ---------------------------------------------------------------- worst case
 
 @pytest.mark.parametrize("first, second, expected", [

@@ -76,15 +76,19 @@ def test_ringdown_empty_folder_fails(tmp_path):
 # ---------------------------------------------------------------- tone
 
 def test_tone_peak_gain_error():
+    # the record starts from rest, so the fit must take the ring at the pole
     result, figures = run("tone_fit.py", "tone_a")
     assert result.returncode == 0, result.stderr
-    assert figures["hp_err_pct"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["hp_err_pct"] == pytest.approx(-2.0, abs=1e-4)
 
 
 @pytest.mark.parametrize("case, message", [
     ("tone_no_input",    "no line 'tone_input_mv"),
     ("tone_wrong_input", "above the 2/pi"),
-    ("tone_short",       "at least"),
+    ("tone_wrong_phase", "does not fit a tone"),
+    ("tone_missing",     "tone.txt is missing"),
+    ("tone_short",       "at least 90"),
+    ("tone_garbled",     "not numeric"),
 ])
 def test_tone_bad_folder_fails(case, message):
     result, figures = run("tone_fit.py", case)

@@ -191,6 +191,134 @@ def fit_tone(samples, frequency_over_fs, first=0, minimum_cycles=20):
     }
 
 
+# ---------------------------------------------------------------- tone with its transient
+
+def _tone_pole_basis(n, m, omega, radius, angle):
+    decay = radius ** m
+    return np.column_stack([np.cos(omega * n), np.sin(omega * n), np.ones_like(n),
+                            decay * np.cos(angle * m), decay * np.sin(angle * m)])
+
+
+def _tone_pole_linear(x, n, m, omega, radius, angle):
+    basis = _tone_pole_basis(n, m, omega, radius, angle)
+    coefficients, *_ = np.linalg.lstsq(basis, x, rcond=None)
+    residual = x - basis @ coefficients
+    return coefficients, float(residual @ residual)
+
+
+def _tone_pole_model(params, n, m, omega):
+    a, b, offset, c, d, radius, angle = params
+    decay = radius ** m
+    return (a * np.cos(omega * n) + b * np.sin(omega * n) + offset
+            + decay * (c * np.cos(angle * m) + d * np.sin(angle * m)))
+
+
+def _tone_pole_jacobian(params, n, m, omega):
+    _, _, _, c, d, radius, angle = params
+    decay = radius ** m
+    cosine = np.cos(angle * m)
+    sine = np.sin(angle * m)
+    jacobian = np.empty((n.size, 7))
+    jacobian[:, 0] = np.cos(omega * n)
+    jacobian[:, 1] = np.sin(omega * n)
+    jacobian[:, 2] = 1.0
+    jacobian[:, 3] = decay * cosine
+    jacobian[:, 4] = decay * sine
+    jacobian[:, 5] = m * radius ** np.maximum(m - 1, 0) * (c * cosine + d * sine)
+    jacobian[:, 6] = decay * m * (d * cosine - c * sine)
+    return jacobian
+
+
+def fit_tone_with_pole(samples, frequency_over_fs, first=0, minimum=60, largest_radius=0.995):
+    """Fits a steady tone at a known frequency together with the ring of one pole pair.
+
+    x[n] = a cos(w n) + b sin(w n) + offset + r^m (c cos(theta m) + d sin(theta m)),
+    with m = n - first, from sample `first` on. The start of a tone leaves a
+    decaying ring at the pole, and fitting both at once spares the record
+    the wait for that ring to die away. Returns a dict with amplitude, phase
+    and offset of the tone, fp_over_fs and q of the pole, the ring's
+    amplitude at sample `first`, and the rms residual.
+
+    The pole radius stays below `largest_radius`, since a ring that does not
+    decay within the record cannot be told from the tone, and its angle
+    within half and one and a half times the tone's, where a bandpass tuned
+    to the tone has its pole.
+    """
+    x = np.asarray(samples, dtype=float)
+    if x.ndim != 1:
+        raise FitError("tone record must be one column")
+    if not np.all(np.isfinite(x)):
+        raise FitError("tone record holds a value that is not a number")
+    if not 0.0 < frequency_over_fs < 0.5:
+        raise FitError(f"tone frequency {frequency_over_fs:.6g} fs is outside (0, fs/2)")
+    if first < 0:
+        raise FitError("first sample must not be negative")
+    x = x[first:]
+    if x.size < minimum:
+        raise FitError(f"tone record holds {x.size} samples after sample {first}, at least {minimum} are needed")
+    if float(np.max(x) - np.min(x)) <= 0.0:
+        raise FitError("tone record is flat")
+
+    n = np.arange(first, first + x.size, dtype=float)
+    m = n - first
+    omega = 2.0 * math.pi * frequency_over_fs
+
+    # start from the best pole on a grid, each point a linear fit
+    best = None
+    for log_radius in np.linspace(math.log(largest_radius), -0.35, 24):
+        for angle in omega * np.linspace(0.7, 1.3, 31):
+            coefficients, cost = _tone_pole_linear(x, n, m, omega, math.exp(log_radius), angle)
+            if best is None or cost < best[0]:
+                best = (cost, coefficients, math.exp(log_radius), angle)
+    cost, coefficients, radius, angle = best
+    params = np.concatenate([coefficients, [radius, angle]])
+
+    # Levenberg-Marquardt on all seven parameters
+    residual = x - _tone_pole_model(params, n, m, omega)
+    cost = float(residual @ residual)
+    damping = 1e-3
+    for _ in range(200):
+        jacobian = _tone_pole_jacobian(params, n, m, omega)
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ residual
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
+        trial = params + step
+        if not (0.0 < trial[5] < largest_radius and 0.5 * omega < trial[6] < min(1.5 * omega, math.pi)):
+            damping *= 10.0
+            if damping > 1e12:
+                break
+            continue
+        trial_residual = x - _tone_pole_model(trial, n, m, omega)
+        trial_cost = float(trial_residual @ trial_residual)
+        if trial_cost <= cost:
+            converged = cost - trial_cost <= 1e-15 * max(cost, 1e-300)
+            params, residual, cost = trial, trial_residual, trial_cost
+            damping = max(damping / 10.0, 1e-12)
+            if converged:
+                break
+        else:
+            damping *= 10.0
+            if damping > 1e12:
+                break
+
+    a, b, offset, c, d, radius, angle = params
+    amplitude = math.hypot(a, b)
+    rms = math.sqrt(cost / x.size)
+    if rms > 0.05 * amplitude:
+        raise FitError(f"tone record does not fit a tone and one pole (rms residual {rms:.3g} "
+                       f"against amplitude {amplitude:.3g})")
+    fp_over_fs, q = pole_figures(radius, angle)
+    return {
+        "amplitude":  amplitude,
+        "phase":      math.atan2(-b, a),
+        "offset":     offset,
+        "fp_over_fs": fp_over_fs,
+        "q":          q,
+        "ring":       math.hypot(c, d),
+        "rms":        rms,
+    }
+
+
 # ---------------------------------------------------------------- worst case
 
 def worse(first, second):

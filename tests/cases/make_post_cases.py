@@ -39,11 +39,17 @@ def damped(count, fp_error_pct, q_error_pct, amplitude):
 
 
 def tone(count, hp_error_pct, input_mv):
+    """A tone started from rest: the steady sine less a ring at a pole 0.4 % above fp."""
     amplitude = HP * (1 + hp_error_pct / 100) * input_mv / 1000
+    fp_over_fs = FP_OVER_FS * 1.004
+    q = Q * 0.98
+    log_radius = -math.pi * fp_over_fs / q
+    angle = math.sqrt((2 * math.pi * fp_over_fs) ** 2 - log_radius ** 2)
     values = []
     for n in range(count):
-        settling = 0.02 * math.exp(-n / 24.9) * math.cos(2 * math.pi * 0.19 * n)
-        values.append(LEVEL + amplitude * math.sin(2 * math.pi * FP_OVER_FS * n - 0.7) + settling)
+        steady = amplitude * math.sin(2 * math.pi * FP_OVER_FS * n - 0.7)
+        ring = amplitude * math.exp(log_radius * n) * math.sin(angle * n - 0.7)
+        values.append(LEVEL + steady - ring)
     return values
 
 
@@ -73,9 +79,9 @@ def ringdown_log(skip=(), offset_ns=OFFSET_NS):
     return LOG_HEAD + "".join(f"{name} = {value}\n" for name, value in lines.items() if name not in skip)
 
 
-def tone_log(step_mv=50.0, input_mv=None, skip=()):
+def tone_log(step_mv=50.0, input_mv=None, skip=(), offset_ns=OFFSET_NS):
     input_mv = 2 / math.pi * step_mv if input_mv is None else input_mv
-    lines = {"fs_hz": f"{FS_HZ:g}", "sample_offset_ns": f"{OFFSET_NS:g}", "release_us": f"{RELEASE_US:g}",
+    lines = {"fs_hz": f"{FS_HZ:g}", "sample_offset_ns": f"{offset_ns:g}", "release_us": f"{RELEASE_US:g}",
              "tone_step_mv": f"{step_mv:g}", "tone_input_mv": f"{input_mv:.9g}"}
     return LOG_HEAD + "".join(f"{name} = {value}\n" for name, value in lines.items() if name not in skip)
 
@@ -104,11 +110,18 @@ def main():
     lines[300] = " 3.0075e-05  ** timestep too small\n"
     write("ringdown_garbled", {"ringdown.txt": positive, "ringdown_neg.txt": "".join(lines), "run.log": ringdown_log()})
 
+    # the tone record is 100 clock cycles long, as in the deck
     input_mv = 2 / math.pi * 50.0
-    write("tone_a", {"tone.txt": staircase(tone(300, -2.0, input_mv)), "run.log": tone_log()})
-    write("tone_no_input", {"tone.txt": staircase(tone(300, -2.0, input_mv)), "run.log": tone_log(skip=("tone_input_mv",))})
-    write("tone_wrong_input", {"tone.txt": staircase(tone(300, -2.0, input_mv)), "run.log": tone_log(input_mv=50.0)})
-    write("tone_short", {"tone.txt": staircase(tone(150, -2.0, input_mv)), "run.log": tone_log()})
+    record = staircase(tone(100, -2.0, input_mv))
+    write("tone_a", {"tone.txt": record, "run.log": tone_log()})
+    write("tone_no_input", {"tone.txt": record, "run.log": tone_log(skip=("tone_input_mv",))})
+    write("tone_wrong_input", {"tone.txt": record, "run.log": tone_log(input_mv=50.0)})
+    write("tone_wrong_phase", {"tone.txt": record, "run.log": tone_log(offset_ns=900.0)})
+    write("tone_missing", {"run.log": tone_log()})
+    write("tone_short", {"tone.txt": staircase(tone(80, -2.0, input_mv)), "run.log": tone_log()})
+    lines = record.splitlines(keepends=True)
+    lines[200] = " 8.0075e-05  ** timestep too small\n"
+    write("tone_garbled", {"tone.txt": "".join(lines), "run.log": tone_log()})
 
 
 if __name__ == "__main__":
