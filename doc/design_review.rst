@@ -5,7 +5,8 @@ Design review of the channel
 The plan was reviewed by working concrete cases through it at the worst corner
 with real loads. The table below holds each finding that held, its severity,
 the fix, and the bench or run that covers it. Findings DR-1 to DR-10 come from
-the review of the plan, and R2-1 to R2-4 from a second review of the plan.
+the review of the plan, R2-1 to R2-4 from a second review of the plan, and
+R3-1 to R3-7 from the review of the first transistor cut.
 
 1. Findings
 ===========
@@ -127,3 +128,71 @@ medium where it costs a limit.
      - ``rearm`` at tt wakes, re-arms for 30 us, rejects 0.7 fp and wakes
        again, judged by the rows ``rearm_first_wake``, ``rearm_cleared``,
        ``rearm_rejected`` and ``rearm_wakes_again``.
+   * - R3-1
+     - After trim fp is -0.48, +0.67 and -1.80 % at tt, slow_cold and
+       fast_hot, and Hp -12.5 % at fast_hot is that error seen at the
+       nominal frequency.
+     - high
+     - The Miller amplifier of R3-3, the followers of R3-4 and the cascode
+       of Design failures, section 7.6. Section 7.1 there gives the runs of
+       one factor at a time from fast_hot to typical and the spread after
+       trim, within 0.05 % over the three corners. The droop run at 85 C is
+       not run. ``clkgen`` prints the non-overlap and lead of the phases.
+     - ``fp_trimmed``, ``q_trimmed`` and ``hp_trimmed`` at every corner,
+       ``clock_nonoverlap`` and ``clock_lead`` from ``clkgen``.
+   * - R3-2
+     - The positive and negative ring-down steps differ by 0.9 % in fp,
+       because a diode load's gain follows its output level.
+     - high
+     - The second stage drives a linear rppd load. ``amp_loop`` reads A0 at
+       the ends of the output range of the keyed ``wake_fp`` run at tt,
+       which ``wake_fp`` prints. ``ringdown_fit.py`` prints the fit's rms
+       residual against the first peak, 0.07, 0.14 and under 0.01 % of it at
+       tt, fast_hot and slow_cold in the ``signoff sim`` runs of section 7
+       of Design failures. The large-signal integrator transient is not run.
+     - ``amp_gain_spread`` and ``ringdown_polarity`` at every corner.
+   * - R3-3
+     - ``gt_amp`` is compensated by its load, with no Miller capacitor.
+     - high
+     - A Miller capacitor of 0.7 pF in series with a 10 kohm rppd nulling
+       resistor, which tracks 1/gm of the second stage because the bias
+       current is a PTAT voltage over rppd. The pair runs in weak
+       inversion.
+     - ``amp_gain_first``, ``amp_gain_second``, ``amp_pm_first`` and
+       ``amp_pm_second`` at every corner, each amplifier in both of its
+       phases.
+   * - R3-4
+     - A switched charge left on ``vref_in`` or ``vref_out`` at a sampling
+       instant is a ratio error of C4, C5 or C6.
+     - high
+     - Both references leave ``gt_bias`` through source followers of about
+       3 kohm with 3.76 pF. ``reference_residual.py`` fits the level of each
+       reference at the falls of p1 and p2 against v1, ``bp`` and the input.
+     - ``reference_residual`` at every corner.
+   * - R3-5
+     - The noise at ``bp`` was 4.4 mV rms at tt, so the threshold sat at 2.3
+       sigma after the offsets.
+     - high
+     - The Miller amplifier's lower noise. ``noise`` prints its five largest
+       contributors and a kT/C sum, and ``comp_offset`` the comparator's
+       own offset.
+     - ``noise_margin`` at every corner, ``comparator_offset`` at tt, and
+       ``envdet_step`` and ``envdet_ripple`` at every corner.
+   * - R3-6
+     - A whole-channel run took 12 CPU minutes, against 4 planned.
+     - medium
+     - Every deck prints ngspice's ``rusage``. ``wake_fp`` ends once
+       ``wake`` rises, and the tone and ring-down records are shortened to
+       what their fits need. Tolerances per bench and the check that a speed
+       setting moves no figure by a tenth of its limit are not done.
+     - The CPU table of README section 3.
+   * - R3-7
+     - The leaf schematics were device tables typed out by scripts, and the
+       comparator load and the clock and bias fixture were repeated in four
+       decks.
+     - low
+     - ``gt_amp``, ``gt_bias``, ``gt_comp``, ``gt_envdet`` and ``gt_clkgen``
+       are drawn in xschem, and the decks share
+       ``benches/biquad_fixture.spice``.
+     - ``make netlists``, which every CI run builds.
+

@@ -50,12 +50,13 @@ C2 carries the fine fp trim, C4 the coarse fp and Q trim, and C3 the gain.
 ===============
 
 The input is the typical schematic ring-down and tone of the biquad with
-every array at mid code, from ``signoff sim`` runs of ``ringdown_mid`` and of
-a copy of ``tone`` with the mid-code subcircuit, at tt. The ring-down gave
-fp -0.289 % and Q +0.829 % for the positive step, and fp -1.193 % and Q
--0.302 % for the negative step. The tone gave Hp -3.083 % at the nominal
-fp. The mean of the two steps is the input, so that the trim centres the
-two polarities.
+every array at mid code, on the Miller amplifier and the buffered
+references. The ring-down comes from ``signoff sim`` of ``ringdown_mid`` at
+tt, which gave fp +0.384 % and Q +2.172 % for the positive step, and fp
++0.383 % and Q +2.106 % for the negative step. The tone comes from ngspice
+on a copy of the typical ``tone`` deck with the mid-code subcircuit in place
+of the chosen one, which gave Hp +4.558 % at the nominal fp. The mean of the
+two steps is the input, so that the trim centres the two polarities.
 
 The table below gives the input and the output of the search.
 
@@ -68,34 +69,28 @@ The table below gives the input and the output of the search.
      - Q
      - Hp at nominal fp
    * - Measured at mid code
-     - -0.741 %
-     - +0.263 %
-     - -3.083 %
-   * - Predicted at C2 11, C3 16, C4 16
-     - -0.019 %
-     - -0.233 %
-     - +0.005 %
-
-These runs predate the hold capacitors of the comparator (Design failures
-of the first cut, section 3.3), which load ``bp`` by 0.5 pF more in p1.
-With them and the wire loads of section 6.7 there, the mid-code ring-down
-of the CI run in README section 2 gave fp -0.267 % and Q -1.354 % for the
-positive step, and fp -1.175 % and Q -1.831 % for the negative step. The
-mean of the two steps moved by +0.02 % in fp and -1.86 % in Q, and the
-codes were kept.
+     - +0.383 %
+     - +2.139 %
+     - +4.558 %
+   * - Predicted at C2 10, C3 10, C4 15
+     - +0.095 %
+     - +0.389 %
+     - -0.427 %
 
 The search refers the Hp error to the actual pole through the detuning
 2Q dfp/fp, predicts every one of the 32768 code sets to first order, and
 keeps the set with the smallest worst error against its share of the
 after-trim budget (fp 0.6 %, Q 3 %, Hp 3.9 %). The figures that the chosen
-codes give are those of ``ringdown`` and ``tone`` in README section 2.
+codes give at each corner are those of ``ringdown`` and ``tone`` in README
+section 2. ``benches/amp_loop.sp`` holds the same codes in its capacitor
+networks, typed by hand.
 
 3. Reproduction
 ===============
 
 The codes are written by::
 
-    python3 benches/trim_codes.py -0.741 0.263 -3.083
+    python3 benches/trim_codes.py 0.383 2.139 4.558
 
 which reads the capacitors from spice/gt_biquad.spice and rewrites
 benches/trim_codes.spice.

@@ -6,9 +6,9 @@ the keying sits at the pole of a Q-16 gain-and-offset-compensated (GOC)
 switched-capacitor bandpass at fp = 0.20431 fs (204.31 kHz at the 1 MHz
 clock). The bandpass is the Sanchez-Sinencio, Silva-Martinez and Geiger type-I
 (SSGI) biquad with a Ki-89 first integrator and a Nagaraj-86 second
-integrator, built on two-stage amplifiers whose 40 dB gain is set by a
-current ratio. This is the first transistor cut of the whole channel, on
-schematics, at the typical corner first.
+integrator, built on two-stage Miller amplifiers of 40 dB with a linear
+load. This is the second transistor cut of the whole channel, closed on
+schematics at the three corners. The biquad core is not drawn yet.
 
 ## 1. Block diagram
 
@@ -25,7 +25,7 @@ The blocks are listed below with their source.
 |---|---|---|
 | gt_bias | xschem/gt_bias.sch | PTAT beta multiplier on rppd with start-up, bias currents, replica references `vref_in` and `vref_out` |
 | gt_envdet | xschem/gt_envdet.sch | subthreshold self-mixing NMOS detector, three RC poles near 0.8 MHz, carrier-free replica `env_ref` |
-| gt_amp | xschem/gt_amp.sch | two-stage amplifier, 40 dB set by current ratios |
+| gt_amp | xschem/gt_amp.sch | two-stage Miller amplifier, 40 dB set by current ratios and a linear rppd load |
 | gt_tgate | xschem/gt_tgate.sch | transmission gate, 15 kohm at most at slow_cold |
 | gt_comp | xschem/gt_comp.sch | StrongARM comparator on held inputs, with set-reset latch and enable |
 | gt_clkgen | xschem/gt_clkgen.sch | non-overlapping and delayed phases with RC delays |
@@ -33,9 +33,8 @@ The blocks are listed below with their source.
 | gt_channel | spice/gt_channel.spice | the whole channel, counter through d_cosim |
 | gt_wake_counter | rtl/gt_wake_counter.sv | wake after eight comparator periods of 4 or 5 cycles |
 
-`gt_biquad`, `gt_channel` and `gt_tgate` are hand-written. The other
-schematics are typed out from device tables by the scripts in
-xschem/generate/ (`make schematics`).
+All leaf schematics are drawn in xschem, and `gt_biquad` and `gt_channel`
+are hand-written SPICE.
 
 ## 2. Results
 
@@ -110,13 +109,14 @@ doc/channel_tt.png:
     make channel
 
 The tests build the netlists and the counter, run the Python tests, then
+`signoff run signoff/biquad.toml` (the biquad core alone) and
 `signoff run signoff/channel.toml`, and print the open items:
 
     bash .ci/run
 
 `.ci/run` installs what it uses (Debian's make, and NumPy and pytest from
 PyPI) and calls `make test`. Other targets are `make carrier-phase` (the wake
-bench at four carrier phases), `make schematics` and `make netlists`. One
+bench at four carrier phases) and `make netlists`. One
 bench runs alone at one corner with, for example, `signoff sim
 signoff/channel.toml rearm --corner tt`.
 
@@ -124,7 +124,7 @@ signoff/channel.toml rearm --corner tt`.
 
 | folder | holds |
 |---|---|
-| xschem/ | leaf schematics and their generators |
+| xschem/ | leaf schematics |
 | spice/ | the hand-written biquad and channel |
 | rtl/ | the wake counter |
 | benches/ | ngspice decks, their fit scripts, the trim search and the committed trim codes |
