@@ -173,9 +173,10 @@ medium where it costs a limit.
      - The noise at ``bp`` was 4.4 mV rms at tt, so the threshold sat at 2.3
        sigma after the offsets.
      - high
-     - The Miller amplifier's lower noise. ``noise`` prints its five largest
-       contributors and a kT/C sum, and ``comp_offset`` the comparator's
-       own offset.
+     - Not mended yet. ``noise`` prints its five largest contributors and a
+       kT/C sum, which show the replica path of ``vref_out`` in ``gt_bias``
+       as the largest source, and ``comp_offset`` the comparator's own
+       offset. Both rows miss and are open in ``signoff/pending``.
      - ``noise_margin`` at every corner, ``comparator_offset`` at tt, and
        ``envdet_step`` and ``envdet_ripple`` at every corner.
    * - R3-6
