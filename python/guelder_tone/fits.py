@@ -90,6 +90,43 @@ def _prony_start(x):
     return radius, math.acos(cosine)
 
 
+def _levenberg_marquardt(x, params, model, jacobian, allowed, small_step=False):
+    """Least squares of x - model(params); returns the parameters and the cost.
+
+    A trial outside allowed(params) is refused like a worse one. With
+    small_step, a step under 1e-13 of every parameter also ends the search.
+    """
+    residual = x - model(params)
+    cost = float(residual @ residual)
+    damping = 1e-3
+    for _ in range(200):
+        jac = jacobian(params)
+        normal = jac.T @ jac
+        gradient = jac.T @ residual
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
+        trial = params + step
+        if not allowed(trial):
+            damping *= 10.0
+            if damping > 1e12:
+                break
+            continue
+        trial_residual = x - model(trial)
+        trial_cost = float(trial_residual @ trial_residual)
+        if trial_cost <= cost:
+            converged = cost - trial_cost <= 1e-15 * max(cost, 1e-300)
+            if small_step:
+                converged = converged or np.all(np.abs(step) <= 1e-13 * (np.abs(params) + 1e-12))
+            params, residual, cost = trial, trial_residual, trial_cost
+            damping = max(damping / 10.0, 1e-12)
+            if converged:
+                break
+        else:
+            damping *= 10.0
+            if damping > 1e12:
+                break
+    return params, cost
+
+
 def fit_damped_sine(samples, minimum=60, skip=2):
     """Fits x[n] = A r^n cos(theta n + phi) + offset to a ring-down.
 
@@ -115,31 +152,9 @@ def fit_damped_sine(samples, minimum=60, skip=2):
     linear, *_ = np.linalg.lstsq(basis, x, rcond=None)
     params = np.array([linear[0], linear[1], linear[2], radius, angle])
 
-    # Levenberg-Marquardt
-    damping = 1e-3
-    residual = x - _damped_model(params, n)
-    cost = float(residual @ residual)
-    for _ in range(200):
-        jacobian = _damped_jacobian(params, n)
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ residual
-        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
-        trial = params + step
-        if not 0.0 < trial[3] < 1.0:
-            damping *= 10.0
-            continue
-        trial_residual = x - _damped_model(trial, n)
-        trial_cost = float(trial_residual @ trial_residual)
-        if trial_cost <= cost:
-            converged = cost - trial_cost <= 1e-15 * max(cost, 1e-300) or np.all(np.abs(step) <= 1e-13 * (np.abs(params) + 1e-12))
-            params, residual, cost = trial, trial_residual, trial_cost
-            damping = max(damping / 10.0, 1e-12)
-            if converged:
-                break
-        else:
-            damping *= 10.0
-            if damping > 1e12:
-                break
+    params, cost = _levenberg_marquardt(x, params, lambda p: _damped_model(p, n),
+                                        lambda p: _damped_jacobian(p, n),
+                                        lambda p: 0.0 < p[3] < 1.0, small_step=True)
 
     a, b, offset, radius, angle = params
     fp_over_fs, q = pole_figures(radius, angle)
@@ -161,11 +176,8 @@ def fit_damped_sine(samples, minimum=60, skip=2):
 
 # ---------------------------------------------------------------- steady tone
 
-def fit_tone(samples, frequency_over_fs, first=0, minimum_cycles=20):
-    """Fits a cos + b sin + offset at a known frequency, from sample `first` on.
-
-    Returns a dict with amplitude, phase, offset and the rms residual.
-    """
+def _tone_record(samples, frequency_over_fs):
+    """The samples of a tone record as an array, checked."""
     x = np.asarray(samples, dtype=float)
     if x.ndim != 1:
         raise FitError("tone record must be one column")
@@ -173,6 +185,15 @@ def fit_tone(samples, frequency_over_fs, first=0, minimum_cycles=20):
         raise FitError("tone record holds a value that is not a number")
     if not 0.0 < frequency_over_fs < 0.5:
         raise FitError(f"tone frequency {frequency_over_fs:.6g} fs is outside (0, fs/2)")
+    return x
+
+
+def fit_tone(samples, frequency_over_fs, first=0, minimum_cycles=20):
+    """Fits a cos + b sin + offset at a known frequency, from sample `first` on.
+
+    Returns a dict with amplitude, phase, offset and the rms residual.
+    """
+    x = _tone_record(samples, frequency_over_fs)
     x = x[first:]
     needed = int(math.ceil(minimum_cycles / frequency_over_fs))
     if x.size < needed:
@@ -244,13 +265,7 @@ def fit_tone_with_pole(samples, frequency_over_fs, first=0, minimum=60, largest_
     within half and one and a half times the tone's, where a bandpass tuned
     to the tone has its pole.
     """
-    x = np.asarray(samples, dtype=float)
-    if x.ndim != 1:
-        raise FitError("tone record must be one column")
-    if not np.all(np.isfinite(x)):
-        raise FitError("tone record holds a value that is not a number")
-    if not 0.0 < frequency_over_fs < 0.5:
-        raise FitError(f"tone frequency {frequency_over_fs:.6g} fs is outside (0, fs/2)")
+    x = _tone_record(samples, frequency_over_fs)
     if first < 0:
         raise FitError("first sample must not be negative")
     x = x[first:]
@@ -274,32 +289,10 @@ def fit_tone_with_pole(samples, frequency_over_fs, first=0, minimum=60, largest_
     params = np.concatenate([coefficients, [radius, angle]])
 
     # Levenberg-Marquardt on all seven parameters
-    residual = x - _tone_pole_model(params, n, m, omega)
-    cost = float(residual @ residual)
-    damping = 1e-3
-    for _ in range(200):
-        jacobian = _tone_pole_jacobian(params, n, m, omega)
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ residual
-        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
-        trial = params + step
-        if not (0.0 < trial[5] < largest_radius and 0.5 * omega < trial[6] < min(1.5 * omega, math.pi)):
-            damping *= 10.0
-            if damping > 1e12:
-                break
-            continue
-        trial_residual = x - _tone_pole_model(trial, n, m, omega)
-        trial_cost = float(trial_residual @ trial_residual)
-        if trial_cost <= cost:
-            converged = cost - trial_cost <= 1e-15 * max(cost, 1e-300)
-            params, residual, cost = trial, trial_residual, trial_cost
-            damping = max(damping / 10.0, 1e-12)
-            if converged:
-                break
-        else:
-            damping *= 10.0
-            if damping > 1e12:
-                break
+    params, cost = _levenberg_marquardt(
+        x, params, lambda p: _tone_pole_model(p, n, m, omega),
+        lambda p: _tone_pole_jacobian(p, n, m, omega),
+        lambda p: 0.0 < p[5] < largest_radius and 0.5 * omega < p[6] < min(1.5 * omega, math.pi))
 
     a, b, offset, c, d, radius, angle = params
     amplitude = math.hypot(a, b)
