@@ -147,9 +147,9 @@ medium where it costs a limit.
      - The second stage drives a linear rppd load. ``amp_loop`` reads A0 at
        the ends of the output range of the keyed ``wake_fp`` run at tt,
        which ``wake_fp`` prints. ``ringdown_fit.py`` prints the fit's rms
-       residual against the first peak, 0.07, 0.14 and under 0.01 % of it at
-       tt, fast_hot and slow_cold in the ``signoff sim`` runs of section 7
-       of Design failures. The large-signal integrator transient is not run.
+       residual against the first peak, 0.072, 0.004 and 0.113 % of it at
+       tt, slow_cold and fast_hot in the CI run named in the README's
+       results. The large-signal integrator transient is not run.
      - ``amp_gain_spread`` and ``ringdown_polarity`` at every corner.
    * - R3-3
      - ``gt_amp`` is compensated by its load, with no Miller capacitor.

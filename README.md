@@ -39,24 +39,34 @@ are hand-written SPICE.
 ## 2. Results
 
 All figures below are schematic figures from one run, the CI run
-(`bash .ci/run`, which calls `signoff run signoff/channel.toml`) on a clean
-clone of commit 592e51b. Nothing is extracted or modelled yet. The trim
-codes in force are C2 11, C3 16 and C4 16, chosen at tt as the page "Trim
-codes of the biquad" in doc/ records. The table gives each row of the
-limits and of the project's re-arm run with its figure at each corner that
-the run gives it.
+(`bash .ci/run`, which calls `signoff run signoff/biquad.toml` and
+`signoff run signoff/channel.toml`) on a clean clone of commit edc334d.
+Nothing is extracted or modelled yet. The trim codes in force are C2 10, C3
+10 and C4 15, chosen at tt as the page "Trim codes of the biquad" in doc/
+records. The table gives each row of the limits and of the project's own
+with its figure at each corner that the run gives it.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| fp error after trim | within 1.0 % | -0.48 % | +0.67 % | -1.80 %, missed |
-| Q error after trim | within 5 % | -1.78 % | -1.20 % | -4.98 % |
-| Hp error after trim | within 6 % | +0.66 % | +3.00 % | -12.55 %, missed |
-| Q error at mid code (stretch) | within 3 % | -1.83 % | | |
-| amplifier A0, first and second | 38.5 to 41.5 dB | 39.95 dB | 40.42 dB | 38.72 dB |
-| phase margin, first and second | at least 60 deg | 89.0 and 66.2 deg | 89.5 and 68.3 deg | 90.0 and 64.3 deg |
-| output offset, 30 samples, mean and 3 sigma | within 5 mV | -1.31 to +0.98 mV | | |
-| bias settling | at most 20 us | 0.52 us | 0.74 us | 0.92 us |
-| supply current | at most 250 uA | 50.5 uA | | |
+| fp error after trim | within 1.0 % | +0.072 % | +0.029 % | +0.018 % |
+| fp error after trim, biquad configuration | within 1.0 % | +0.072 % | +0.029 % | +0.018 % |
+| Q error after trim | within 5 % | +0.84 % | +0.95 % | -2.01 % |
+| Hp error after trim | within 6 % | -0.63 % | -0.21 % | -2.44 % |
+| Q error at mid code (stretch) | within 3 % | +2.18 % | | |
+| amplifier A0, both amplifiers | 38.5 to 41.5 dB | 40.68 dB | 40.30 dB | 40.96 dB |
+| phase margin, first and second | at least 60 deg | 82.8 and 69.8 deg | 82.4 and 69.8 deg | 83.5 and 69.8 deg |
+| A0 over the output range (own) | within 4 % | 0.92 % | 2.57 % | 0.94 % |
+| fp of the two step polarities (own) | within 0.2 % | -0.018 % | -0.009 % | +0.035 % |
+| charge left on the references (own) | within 0.1 % | -0.023 % | -0.025 % | -0.018 % |
+| output offset, 30 samples, mean and 3 sigma | within 5 mV | -1.50 to +0.49 mV | | |
+| comparator offset, 30 samples (own) | within 2 mV | -2.37 to +2.80 mV, missed | | |
+| noise margin, 6 sigma plus 5 mV (own) | at most 15 mV | 32.0 mV, missed | 27.9 mV, missed | 36.8 mV, missed |
+| envelope step (own) | at least 15 mV | 22.2 mV | 23.3 mV | 20.9 mV |
+| envelope ripple (own) | at most 3 % | 0.53 % | 0.31 % | 1.12 % |
+| clock non-overlap (own) | at least 5 ns | 9.99 ns | 13.99 ns | 7.88 ns |
+| delayed-phase lead (own) | at least 3 ns | 9.20 ns | 12.88 ns | 7.23 ns |
+| bias settling | at most 20 us | 1.28 us | 1.63 us | 1.42 us |
+| supply current | at most 250 uA | 78.6 uA | | |
 | wake at fp | within 150 cycles | 58 cycles | 58 cycles | 63 cycles |
 | wake at 0.7 fp | never | 0 wakes | 0 wakes | 0 wakes |
 | wake at 1.4 fp | never | 0 wakes | 0 wakes | 0 wakes |
@@ -65,34 +75,43 @@ the run gives it.
 | re-arm run, 0.7 fp after the pulse | never | 0 wakes | | |
 | re-arm run, fp again | within 150 cycles | 63 cycles | | |
 
-The two missed rows are open in signoff/pending with their cause, and so
-are the rows of the model, the counter's bench and the flow, which are not
-built yet. The run notes that the operating point of the offset deck
-converged only through ngspice's transient fallback; its 30 samples lie
-within 1.9 mV of one another.
+The missed rows are open in signoff/pending with their cause, and so are
+the rows of the model, the counter's bench and the flow, which are not
+built yet, and the biquad row, which waits for the layout. The noise is an
+estimate from .noise with the clocks held in one phase at a time, and the
+replica path of `vref_out` in `gt_bias` carries most of it. The ring-down
+fits leave an rms residual of 0.072 %, 0.004 % and 0.113 % of the first
+peak at tt, slow_cold and fast_hot.
 
 At tt the channel woke after 58 cycles at each of four carrier phases in
-`make carrier-phase`, run before the latch nets of the comparator had wire
-loads and recorded in doc/carrier_phase.txt, so the benches keep the phase
-of 0 deg. The noise at `bp` is an estimate from .noise of 4.4 mV rms at tt
-(`signoff sim signoff/channel.toml noise --corner tt`, run outside CI on the
-same circuit before those wire loads). doc/channel_tt.png shows `bp`, `cmp`
-and `wake` of the tt run of `wake_fp` in the CI run.
+`make carrier-phase`, run on the first cut and recorded in
+doc/carrier_phase.txt, so the benches keep the phase of 0 deg.
+doc/channel_tt.png shows `bp`, `vref_out` and `cmp` of the tt run of
+`wake_fp` in the CI run, which ends as `wake` rises.
 
-The CPU time of each bench in the same CI run is given below, one ngspice
-thread a run. CI runs the benches side by side on the machine's 8 cores,
-and the whole CI run took 64 minutes.
+The CPU time of each bench in the same CI run, from ngspice's `rusage`,
+is given below, one ngspice thread a run. CI runs the benches side by side
+on the machine's 8 cores, and the whole CI run took 50 minutes. Both
+configurations took 207 CPU minutes, over the budget of 200, and the re-arm
+run took 20.6, over the 15 allowed for one run. Both are open in
+signoff/pending.
 
-| bench | runs | CPU minutes a run |
-|---|---|---|
-| amp_loop | 3 | under 0.1 |
-| bias_start | 3 | 0.1 |
-| offset | 30 | 0.7 to 1.1 |
-| ringdown | 3 | 12 |
-| ringdown_mid | 1 | 12 |
-| tone | 3 | 17 |
-| wake_fp, wake_low, wake_high | 3 each | 12 |
-| rearm | 1 | 36 |
+| bench | runs | CPU minutes a run | accepted and rejected points a run |
+|---|---|---|---|
+| ringdown, biquad configuration | 3 | 7.2 to 7.5 | 68,000 and 26,500 |
+| amp_loop | 3 | under 0.1 | |
+| bias_start | 3 | under 0.1 | 700 and 70 |
+| clkgen | 3 | 0.9 to 1.0 | 11,000 and 1,500 |
+| envdet | 3 | 0.3 to 0.4 | 33,000 and 600 |
+| noise | 3 | 1.3 | |
+| offset | 30 | 0.6 on average | 5,100 and 2,000 |
+| comp_offset | 30 | 0.3 on average | 6,100 and 2,100 |
+| ringdown | 3 | 7.3 to 7.4 | 68,000 and 26,500 |
+| ringdown_mid | 1 | 7.5 | 69,000 and 26,600 |
+| tone | 3 | 5.9 to 6.2 | 62,000 and 19,500 |
+| wake_fp | 3 | 5.2 to 5.8 | 53,000 and 16,500 |
+| wake_low, wake_high | 3 each | 10.6 to 11.3 | 107,000 and 33,000 |
+| rearm | 1 | 20.6 | 204,000 and 61,000 |
 
 ## 3. Use
 
