@@ -26,6 +26,7 @@ from guelder_tone.fits import FitError, fit_damped_sine, sample_record, worse   
 from guelder_tone.records import RecordError, read_columns, read_echoes, require, run_folder   # noqa: E402
 
 MINIMUM_SAMPLES = 60
+SKIPPED_SAMPLES = 2
 PEAK_SAMPLES    = 10
 
 
@@ -36,10 +37,10 @@ def ringdown_errors(record, fs_hz, start_s, stop_s=None):
         time, bp = time[keep], bp[keep]
     try:
         samples = sample_record(time, bp, start_s, 1.0 / fs_hz)
-        fit = fit_damped_sine(samples, minimum=MINIMUM_SAMPLES)
+        fit = fit_damped_sine(samples, minimum=MINIMUM_SAMPLES, skip=SKIPPED_SAMPLES)
     except FitError as error:
         raise RecordError(f"{record}: {error}") from None
-    first_peak = max(abs(value - fit["offset"]) for value in samples[2:2 + PEAK_SAMPLES])
+    first_peak = max(abs(value - fit["offset"]) for value in samples[SKIPPED_SAMPLES:SKIPPED_SAMPLES + PEAK_SAMPLES])
     return (100.0 * (fit["fp_over_fs"] / IDEAL_FP_OVER_FS - 1.0),
             100.0 * (fit["q"] / IDEAL_Q - 1.0),
             100.0 * fit["rms"] / first_peak)
