@@ -12,7 +12,7 @@ export PDK_ROOT PDK
 CELLS    := gt_bias gt_amp gt_tgate gt_envdet gt_comp gt_clkgen
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl test channel carrier-phase clean
+.PHONY: all netlists rtl test channel carrier-phase offset-corners fp-mismatch speed-check crossings clean
 
 all: netlists rtl
 
@@ -29,10 +29,12 @@ build/netlist/%.spice: xschem/%.sch
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-# the core of signoff/biquad.toml, with the cells that it instantiates
+# The core of signoff/biquad.toml with the cells that it instantiates. The
+# estimated wire loads (cparasitic) are left out, because the core is drawn
+# and its extraction carries the wiring.
 build/netlist/gt_biquad.spice: spice/gt_biquad.spice build/netlist/gt_amp.spice build/netlist/gt_tgate.spice
 	@mkdir -p $(@D)
-	cat $^ > $@
+	cat $^ | grep -v cparasitic > $@
 
 # ---------------------------------------------------------------- logic
 
@@ -77,10 +79,49 @@ carrier-phase: netlists rtl
 	cat doc/carrier_phase.txt; \
 	exit $$status
 
+# ---------------------------------------------------------------- mismatch and crossings
+# Runs outside CI, recorded in doc/corners.rst. offset-corners takes the 30
+# offset samples to the other two corners, fp-mismatch prints fp and Q over
+# ten seeds at tt, speed-check runs the whole-channel decks at the corners of
+# their rows without their speed settings, and crossings runs each block's
+# shortest bench at the four crossed corners of signoff/crossings.toml once,
+# without mismatch.
+
+MISMATCH_OUT  := build/signoff/mismatch
+CROSSED       := ss_hot,ff_cold,ss_bcs,ff_wcs
+CROSS_BENCHES := bias_start amp_loop clkgen envdet comp_offset offset
+
+offset-corners: netlists rtl
+	@mkdir -p $(MISMATCH_OUT)
+	signoff sim -j 4 --out $(MISMATCH_OUT)/offset signoff/channel.toml offset \
+	    --corner slow_cold,fast_hot --samples 30 > $(MISMATCH_OUT)/offset.log; \
+	status=$$?; cat $(MISMATCH_OUT)/offset.log; exit $$status
+
+fp-mismatch: netlists rtl
+	@mkdir -p $(MISMATCH_OUT)
+	signoff sim -j 4 --out $(MISMATCH_OUT)/ringdown signoff/channel.toml ringdown \
+	    --corner tt --samples 10 > $(MISMATCH_OUT)/ringdown.log; \
+	status=$$?; cat $(MISMATCH_OUT)/ringdown.log; exit $$status
+
+# The whole-channel runs without their speed settings, to compare with CI.
+speed-check: netlists rtl
+	@mkdir -p $(MISMATCH_OUT)
+	signoff sim -j 4 --out $(MISMATCH_OUT)/speed signoff/channel.toml \
+	    wake_fp wake_low wake_high rearm --at step_limit=5n --at xspice_trtol=7 \
+	    > $(MISMATCH_OUT)/speed.log; \
+	status=$$?; cat $(MISMATCH_OUT)/speed.log; exit $$status
+
+crossings: netlists rtl
+	@mkdir -p $(MISMATCH_OUT)
+	signoff sim -j 4 --samples 0 --out $(MISMATCH_OUT)/crossings signoff/crossings.toml \
+	    $(CROSS_BENCHES) --corner $(CROSSED) > $(MISMATCH_OUT)/crossings.log; \
+	status=$$?; cat $(MISMATCH_OUT)/crossings.log; exit $$status
+
 # ---------------------------------------------------------------- tests
 
-test: all
+test: all layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/rules.py build/gds/gt_biquad.gds gt_biquad
 	signoff run signoff/biquad.toml
 	signoff run signoff/channel.toml
 	@echo "open items in signoff/pending:"
@@ -88,3 +129,29 @@ test: all
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- layout
+# Magic draws the core from layout/gt_biquad.tcl, which adds the rppd
+# EXTBlock layer with KLayout's Python module and takes gt_amp.gds out of the
+# core's GDS. The targets are removed first, because Magic can stop on an
+# error with an exit status of 0.
+
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUTS    := build/gds/gt_amp.gds build/gds/gt_biquad.gds
+
+export PYTHON_EXE
+
+.PHONY: layout layout-picture
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/gt_biquad.tcl
+	@mkdir -p build/gds
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gt_biquad.tcl </dev/null
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "Magic wrote no $$gds"; exit 1; }; done
+
+# the picture in doc/, written from the built core
+layout-picture: build/gds/gt_biquad.gds
+	$(PYTHON_EXE) layout/picture.py build/gds/gt_biquad.gds doc/layout_biquad.png

@@ -24,14 +24,14 @@ amp_loop  loop gain, DC gain and output level of both amplifiers
 * ---------------------------------------------------------------------------
 * output range
 * ---------------------------------------------------------------------------
-* Excursions of v1 and bp against vref_out over the keyed wake_fp run, the
-* widest of the three corners: v1 low at slow_cold and high at fast_hot, bp
-* low at fast_hot and high at slow_cold. The DC gain is read with each output
-* held at both ends.
-.param first_low   = -52.7m
-.param first_high  =  76.9m
-.param second_low  = -229.6m
-.param second_high =  63.5m
+* Excursions of v1 and bp against vref_out over the keyed wake_fp run at each
+* corner, told apart by the supply (1.08 V slow_cold, 1.2 V tt, 1.32 V
+* fast_hot). The DC gain is read with each output held at both ends.
+*                            slow_cold             fast_hot     tt
+.param first_low   = {vdd < 1.1 ?  -49.6m : vdd > 1.3 ?  -47.8m :  -46.8m}
+.param first_high  = {vdd < 1.1 ?   79.8m : vdd > 1.3 ?  100.5m :   92.4m}
+.param second_low  = {vdd < 1.1 ? -158.4m : vdd > 1.3 ? -289.8m : -243.6m}
+.param second_high = {vdd < 1.1 ?   68.0m : vdd > 1.3 ?   53.9m :   52.1m}
 .csparam low_first_holding   = {first_low}
 .csparam high_first_holding  = {first_high}
 .csparam low_second_holding  = {second_low}

@@ -15,6 +15,15 @@
 .param carrier_phase_deg = 0
 .param carrier_phase     = {carrier_phase_deg*3.14159265358979/180}
 
+* ---------------------------------------------------------------- speed
+* The speed settings of the whole-channel runs, which each deck applies: a
+* 20 ns step ceiling and a truncation-error factor of 14 in place of 5 ns
+* and 7. 'make speed-check' runs the decks with 5 ns and 7 at every corner,
+* and the page "Crossed corners, mismatch and speed" in doc/ compares them.
+.param step_limit   = 20n
+.param xspice_trtol = 14
+.csparam xspice_trtol = {xspice_trtol}
+
 * ---------------------------------------------------------------- supply
 vsupply  supply        0  pwl(0 0 1u {vdd})
 rsupply  supply        vdd  1

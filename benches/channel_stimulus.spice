@@ -25,8 +25,7 @@ rreset   reset_source  rst_n  1k
 vkey     key           0  pulse(0 1 {key_start} 20n 20n {0.5/fkey-20n} {1/fkey})
 
 * ---------------------------------------------------------------- analysis
-* The step is left to the error control under a 5 ns ceiling, which follows
-* the 10 MHz carrier as closely as a 1 ns one (env within 0.2 mV, bp samples
-* within 0.6 mV at tt) and saves a fifth of the run. The 50 ns output step
-* only sets the grid that channel.txt is interpolated to.
-.tran 50n {stop} 0 5n
+* The step is left to the error control under the ceiling step_limit of
+* channel_fixture.spice. The 50 ns output step only sets the grid that
+* channel.txt is interpolated to.
+.tran 50n {stop} 0 {step_limit}

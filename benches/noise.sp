@@ -104,7 +104,7 @@ set run_label      = ( C4   C3   C5   C6   Ch2  C4   C3   C5   C6   Ch1  )
 set mos_parts = ( flicker idid igd igs igig ibd ibs rgate )
 set nmos = ( xenv )
 set pmos = ( )
-set rppd = ( xbias.xr1 xbias.xro )
+set poly_resistors = ( xbias.xr1 xbias.xro )
 set resistors = ( rin rref rsupply )
 
 * amplifiers
@@ -115,7 +115,7 @@ foreach amplifier xdut.xamp1 xdut.xamp2
   foreach device xmpb xmpt xmps xmp1 xmp2
     set pmos = ( $pmos {$amplifier}.$device )
   end
-  set rppd      = ( $rppd {$amplifier}.xrl {$amplifier}.xrz )
+  set poly_resistors = ( $poly_resistors {$amplifier}.xrl {$amplifier}.xrz )
   set resistors = ( $resistors r.{$amplifier}.xcc.r1 )
 end
 
@@ -126,7 +126,7 @@ end
 foreach device xmpa xmpb xmpc xmsp xmo1 xmo2 xmo3 xmo4 xmo5 xmo6 xmrd xmpf
   set pmos = ( $pmos xbias.$device )
 end
-set resistors = ( $resistors r.xbias.xci.r1 r.xbias.xco.r1 )
+set resistors = ( $resistors r.xbias.xci.r1 r.xbias.xco.r1 r.xbias.xcfi.r1 r.xbias.xcfo.r1 )
 
 * switches and capacitors of the biquad
 foreach device xs1a xs1b xs1c xs2a xs2b xs2c xd1ax xd1ac xd1bc xd1bn xd1cx xd2ax xd2ac xd2bc xd2bn xd2cx xrinv
@@ -159,7 +159,7 @@ foreach device xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm14 xm16 xm17 xm20 xm21 xm26 xm28
 end
 set resistors = ( $resistors r.xslicer.xc9.r1 r.xslicer.xc10.r1 )
 
-set devices = ( $nmos $pmos $rppd $resistors )
+set devices = ( $nmos $pmos $poly_resistors $resistors )
 
 op
 let kt = boltz*v(kelvin)
@@ -252,7 +252,7 @@ while $run le 10
     let power[index] = power[index] + weight*parts
     let index = index + 1
   end
-  foreach device $rppd
+  foreach device $poly_resistors
     let parts =         "onoise_total_n.{$device}.nr1_body 1/f noise"^2
     let parts = parts + "onoise_total_n.{$device}.nr1_body thermal noise"^2
     let parts = parts + "onoise_total_n.{$device}.nr1_end 1 parasitic shot noise"^2

@@ -55,12 +55,12 @@ vgate_three gate_three 0  pwl(0 0 {third} 0 {third+1n} 1)
 bkey        key        0  v = v(gate_one)*v(key_one) + v(gate_two)*v(key_two)
 +                           + v(gate_three)*v(key_three)
 
-.tran 50n {stop} 0 5n
+.tran 50n {stop} 0 {step_limit}
 
 .control
 set num_threads=1
-* As in the wake decks, trtol goes back to the 7 of the analog benches.
-set xtrtol=7
+* the fixture's speed setting, as in the wake decks
+set xtrtol = $&xspice_trtol
 * The schedule is written into the sources as text, so times keep 12 digits.
 set numdgt=12
 save bp vref_out xchannel.cmp wake_level

@@ -8,10 +8,11 @@
 * damped sine. A 120 mV step rings at about 25 mV peak, inside the
 * amplifier's linear range. Each record lasts 64 cycles, since the fit takes
 * 60 samples after its first two; at tt the last 6 of 70 cycles moved fp by
-* under 0.01 % and Q by under 0.2 %. The deck includes the biquad and adds
-* the trim subcircuit on the pins t2_4 to t4_0.
+* under 0.01 % and Q by under 0.2 %. The deck includes the biquad and a
+* fixture around it, adds the trim subcircuit on the pins t2_4 to t4_0, and
+* sets references to 1 to write the reference nodes for
+* reference_residual.py.
 
-.param phases    = 0
 .param step_v    = 0.12
 .param release   = 20u
 .param record    = 64u
@@ -34,9 +35,6 @@ vstep   step_source 0 pwl(0 {vdd-0.2} {release} {vdd-0.2} {release+10n} {vdd-0.2
 +                        {negative} {vdd-0.2+step_v} {negative+10n} {vdd-0.2})
 rstep   step_source vin 10k
 
-* ---------------------------------------------------------------- biquad
-.include $ROOT/benches/biquad_fixture.spice
-
 * The run starts from a supply ramp with every node at zero, because the
 * operating point of the clocked circuit, whose summing nodes touch only
 * capacitors and gates, does not always converge.
@@ -45,11 +43,16 @@ rstep   step_source vin 10k
 * ---------------------------------------------------------------- fit inputs
 .meas tran release_us       param='release*1e6'
 .meas tran negative_step_us param='negative*1e6'
+.csparam references = {references}
 
 * ---------------------------------------------------------------- analysis
 .control
 set num_threads=1
-save bp vref_out vref_in xdut.v1 vin vin_ref p1 p2
+if references = 1
+  save bp vref_out vref_in xdut.v1 vin vin_ref p1 p2
+else
+  save bp
+end
 echo "fs_hz = 1e6"
 echo "sample_offset_ns = 470"
 run
@@ -59,14 +62,16 @@ wrdata ringdown.txt ring
 wrdata ringdown_neg.txt ring
 
 * references at the sampling instants, for reference_residual.py
-let reference_out  = v(vref_out)
-let reference_in   = v(vref_in)
-let integrator_one = v(xdut.v1)
-let integrator_two = v(bp)
-let input          = v(vin) - v(vin_ref)
-let clock_p1       = v(p1)
-let clock_p2       = v(p2)
-set wr_singlescale
-set wr_vecnames
-wrdata references.txt reference_out reference_in integrator_one integrator_two input clock_p1 clock_p2
+if references = 1
+  let reference_out  = v(vref_out)
+  let reference_in   = v(vref_in)
+  let integrator_one = v(xdut.v1)
+  let integrator_two = v(bp)
+  let input          = v(vin) - v(vin_ref)
+  let clock_p1       = v(p1)
+  let clock_p2       = v(p2)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata references.txt reference_out reference_in integrator_one integrator_two input clock_p1 clock_p2
+end
 .endc

@@ -3,7 +3,11 @@ ringdown_mid  pole Q of the bandpass at mid-code trim
 * ringdown_mid.sp  biquad ring-down with every trim array at mid code
 * ---------------------------------------------------------------------------
 
+.param phases     = 0
+.param references = 0
+
 .include $ROOT/spice/gt_biquad.spice
+.include $ROOT/benches/biquad_fixture.spice
 .include $ROOT/benches/ringdown_fixture.spice
 
 * every array at mid code, the re-centred capacitor values

@@ -11,9 +11,8 @@ wake_low  wake count, keying at 0.7 fp
 .control
 set num_threads=1
 * Any XSPICE device makes ngspice cut trtol from 7 to 1, which costs a third
-* of the run. Set it back to the 7 of the analog benches: at tt bp samples
-* move by at most 2 mV in a 380 mV transient and env by 0.3 mV.
-set xtrtol=7
+* of the run, so it is set to the fixture's speed setting.
+set xtrtol = $&xspice_trtol
 save bp vref_out xchannel.cmp wake_level
 run
 rusage all

@@ -173,10 +173,13 @@ medium where it costs a limit.
      - The noise at ``bp`` was 4.4 mV rms at tt, so the threshold sat at 2.3
        sigma after the offsets.
      - high
-     - Not mended yet. ``noise`` prints its five largest contributors and a
-       kT/C sum, which show the replica path of ``vref_out`` in ``gt_bias``
-       as the largest source, and ``comp_offset`` the comparator's own
-       offset. Both rows miss and are open in ``signoff/pending``.
+     - ``noise`` prints its five largest contributors and a kT/C sum. A
+       3.76 pF capacitor on each replica node of ``gt_bias`` filters the
+       replica path, which roughly halves the estimate. Six attempts are
+       recorded, and what is left would need a larger capacitor unit, so
+       ``noise_margin`` stays open in ``signoff/pending`` (Design failures,
+       section 7.10). The comparator's input pair is 128 um2 a device, and
+       ``comp_offset`` prints its offset over 30 seeds.
      - ``noise_margin`` at every corner, ``comparator_offset`` at tt, and
        ``envdet_step`` and ``envdet_ripple`` at every corner.
    * - R3-6
@@ -184,8 +187,11 @@ medium where it costs a limit.
      - medium
      - Every deck prints ngspice's ``rusage``. ``wake_fp`` ends once
        ``wake`` rises, and the tone and ring-down records are shortened to
-       what their fits need. Tolerances per bench and the check that a speed
-       setting moves no figure by a tenth of its limit are not done.
+       what their fits need. The biquad configuration rings down the core
+       alone, with phase sources in place of ``gt_clkgen``, so it no longer
+       repeats the channel's ring-down. The whole-channel decks take a
+       20 ns step ceiling and a truncation-error factor of 14, and
+       ``make speed-check`` runs them without, at every corner.
      - The CPU table of README section 3.
    * - R3-7
      - The leaf schematics were device tables typed out by scripts, and the

@@ -68,6 +68,10 @@ T {follower, 12 uA,
 T {12 uA follower source} 3360 -592 0 0 0.2 0.2 {}
 T {3.76 pF to vdd,
 level follows vdd} 3620 -560 0 0 0.2 0.2 {}
+T {3.76 pF, filters the
+replica noise at gin} 2180 -420 0 0 0.2 0.2 {}
+T {3.76 pF, filters the
+replica noise at gout} 3000 -700 0 0 0.2 0.2 {}
 N -100 -600 360 -600 {lab=vdd}
 N 360 -600 370 -600 {lab=vdd}
 N 370 -600 650 -600 {lab=vdd}
@@ -323,3 +327,9 @@ C {lab_pin.sym} 3080 -260 0 0 {name=l25 lab=vcn}
 C {lab_wire.sym} 3180 -320 0 0 {name=l26 lab=gout}
 C {lab_wire.sym} 3120 -190 0 0 {name=l27 lab=sro}
 C {lab_pin.sym} 3300 -520 0 0 {name=l28 lab=gp}
+C {sg13g2_pr/cap_cmim.sym} 2200 -330 0 0 {name=CFI w=50u l=50u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2200 -360 0 0 {name=l40 lab=gin}
+C {lab_pin.sym} 2200 -300 0 0 {name=l41 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3020 -620 0 0 {name=CFO w=50u l=50u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3020 -650 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 3020 -590 0 0 {name=l43 lab=gout}

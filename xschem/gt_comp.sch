@@ -23,10 +23,9 @@ both inputs alike} 560 280 0 0 0.2 0.2 {}
 T {same switch on vth,
 so that both inject
 alike} 1480 200 0 0 0.2 0.2 {}
-T {input pair, 64 um2 each,
-2.07 mV offset at 3 sigma,
-kickback halved from
-128 um2} 1120 230 0 0 0.2 0.2 {}
+T {input pair, 128 um2 each,
+the area that the 2 mV
+offset at 3 sigma needs} 1120 230 0 0 0.2 0.2 {}
 T {long tail limits the current,
 so the pair stays in weak
 inversion and gains before
@@ -34,9 +33,9 @@ the latch fires} 760 280 0 0 0.2 0.2 {}
 T {enable, no evaluation
 and so no kickback
 while en is low} 1120 380 0 0 0.2 0.2 {}
-T {latch NMOS, 12 um2,
-0.21 of its mismatch
-reaches the input} 1190 -140 0 0 0.2 0.2 {}
+T {latch NMOS, 24 um2,
+a small share of its
+mismatch reaches the input} 1190 -140 0 0 0.2 0.2 {}
 T {latch PMOS, 0.04 of
 its mismatch reaches
 the input} 1130 -385 0 0 0.2 0.2 {}
@@ -274,12 +273,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 1 {name=M27 l=0.13u w=4u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 100 0 0 {name=M28 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=C9 w=18.1u l=18.1u m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=C10 w=18.1u l=18.1u m=1 model=cap_cmim spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=M1 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 100 0 1 {name=M2 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=M1 l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 100 0 1 {name=M2 l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 250 0 0 {name=M3 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 370 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -100 0 1 {name=M4 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -100 0 0 {name=M5 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -100 0 1 {name=M4 l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -100 0 0 {name=M5 l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 1 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -300 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

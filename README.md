@@ -8,7 +8,9 @@ clock). The bandpass is the Sanchez-Sinencio, Silva-Martinez and Geiger type-I
 (SSGI) biquad with a Ki-89 first integrator and a Nagaraj-86 second
 integrator, built on two-stage Miller amplifiers of 40 dB with a linear
 load. This is the second transistor cut of the whole channel, closed on
-schematics at the three corners. The biquad core is not drawn yet.
+schematics at the three corners. The biquad core is drawn in Magic, and its
+own configuration simulates the extraction, while the channel's benches
+still simulate its schematic.
 
 ## 1. Block diagram
 
@@ -29,12 +31,13 @@ The blocks are listed below with their source.
 | gt_tgate | xschem/gt_tgate.sch | transmission gate, 15 kohm at most at slow_cold |
 | gt_comp | xschem/gt_comp.sch | StrongARM comparator on held inputs, with set-reset latch and enable |
 | gt_clkgen | xschem/gt_clkgen.sch | non-overlapping and delayed phases with RC delays |
-| gt_biquad | spice/gt_biquad.spice | GOC SSGI bandpass, 5-bit trim on C2, C3 and C4, damping reset |
+| gt_biquad | spice/gt_biquad.spice, layout/gt_biquad.tcl | GOC SSGI bandpass, 5-bit trim on C2, C3 and C4, damping reset, drawn with both amplifiers |
 | gt_channel | spice/gt_channel.spice | the whole channel, counter through d_cosim |
 | gt_wake_counter | rtl/gt_wake_counter.sv | wake after eight comparator periods of 4 or 5 cycles |
 
 All leaf schematics are drawn in xschem, and `gt_biquad` and `gt_channel`
-are hand-written SPICE.
+are hand-written SPICE. The page "Layout of the biquad core" in doc/
+describes the drawn core and its checks.
 
 ## 2. Results
 
@@ -133,9 +136,13 @@ The tests build the netlists and the counter, run the Python tests, then
 
     bash .ci/run
 
-`.ci/run` installs what it uses (Debian's make, and NumPy and pytest from
-PyPI) and calls `make test`. Other targets are `make carrier-phase` (the wake
-bench at four carrier phases) and `make netlists`. One
+`.ci/run` installs what it uses (Debian's make, and NumPy, pytest and the
+KLayout module from PyPI) and calls `make test`, which also draws the core
+with `make layout` and runs the project's rule script `layout/rules.py` on
+it. Other targets are `make carrier-phase` (the wake bench at four carrier
+phases), `make netlists`, `make layout-picture`, and the runs outside CI
+that doc/corners.rst records: `make offset-corners`, `make fp-mismatch`,
+`make speed-check` and `make crossings`. One
 bench runs alone at one corner with, for example, `signoff sim
 signoff/channel.toml rearm --corner tt`.
 
@@ -148,6 +155,7 @@ signoff/channel.toml rearm --corner tt`.
 | rtl/ | the wake counter |
 | benches/ | ngspice decks, their fit scripts, the trim search and the committed trim codes |
 | python/ | fits, error budget, solver and charge model |
-| tests/ | Python tests; tests/cases/ holds the synthetic records that tests/cases/make_post_cases.py writes |
-| signoff/ | channel.toml, the locked limits, and pending |
+| layout/ | the Magic script of the core, the rule script and the picture script |
+| tests/ | Python tests; tests/cases/ holds the synthetic records that tests/cases/make_post_cases.py writes and the rule script's layouts that tests/cases/rules/make_cases.py writes; tests/faults/ holds the planted faults |
+| signoff/ | channel.toml, biquad.toml, crossings.toml, the locked limits, and pending |
 | doc/ | design review, failures, trim codes, the carrier-phase record, plots |
