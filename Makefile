@@ -119,7 +119,7 @@ crossings: netlists rtl
 
 # ---------------------------------------------------------------- tests
 
-test: all layout
+test: all layout extraction
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py build/gds/gt_biquad.gds gt_biquad
 	signoff run signoff/biquad.toml
@@ -142,7 +142,7 @@ LAYOUTS    := build/gds/gt_amp.gds build/gds/gt_biquad.gds
 
 export PYTHON_EXE
 
-.PHONY: layout layout-picture
+.PHONY: layout layout-picture extraction
 
 layout: $(LAYOUTS)
 
@@ -155,3 +155,20 @@ $(LAYOUTS) &: layout/gt_biquad.tcl
 # the picture in doc/, written from the built core
 layout-picture: build/gds/gt_biquad.gds
 	$(PYTHON_EXE) layout/picture.py build/gds/gt_biquad.gds doc/layout_biquad.png
+
+# ---------------------------------------------------------------- extraction
+# signoff extract writes Magic's flat netlist of the core, with each finger
+# its own transistor. With merged set empty it skips the check of the
+# configuration's own netlist, which is not written yet. merge_fingers.py joins
+# the fingers that share every net and size into one instance with m and
+# names each device after its nets. Both configurations simulate that
+# netlist, and noise.sp reads the device names.
+
+EXTRACTED := build/extracted/gt_biquad_merged.spice
+DEVICES   := build/extracted/gt_biquad_devices.control
+
+extraction: $(EXTRACTED)
+
+$(EXTRACTED) $(DEVICES) &: build/gds/gt_biquad.gds build/netlist/gt_biquad.spice layout/merge_fingers.py
+	signoff extract -D merged= signoff/biquad.toml gt_biquad
+	$(PYTHON) layout/merge_fingers.py build/extracted/gt_biquad.spice $(EXTRACTED) $(DEVICES)

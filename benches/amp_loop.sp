@@ -3,8 +3,8 @@ amp_loop  loop gain, DC gain and output level of both amplifiers
 * amp_loop.sp  amplifier loops in both integrator phases
 * ---------------------------------------------------------------------------
 * Four copies of gt_amp sit in the capacitor networks of gt_biquad, one for
-* each amplifier and phase, with the trim codes chosen at typical (C2 10,
-* C3 10, C4 15). The networks must follow gt_biquad and trim_codes.spice by
+* each amplifier and phase, with the trim codes chosen at typical (C2 15,
+* C3 9, C4 16). The networks must follow gt_biquad and trim_codes.spice by
 * hand. Each loop is broken at the output for .ac, and a copy of the network
 * loads the output in its place. The copy ends in 55 fF for the amplifier's
 * input, as input_*_ff prints it at tt, and 5 fF more or less moves no
@@ -65,10 +65,7 @@ vprobe_first_integrating   n_first_integrating gate_first_integrating 0
 xc1_first_integrating      x_first_integrating break_first_integrating cap_cmim w=8.11u  l=8.11u
 xch1_first_integrating     x_first_integrating n_first_integrating     cap_cmim w=8.11u  l=8.11u
 xc4_first_integrating      x_first_integrating 0                       cap_cmim w=7.621u l=7.621u
-xc4b3_first_integrating    x_first_integrating 0                       cap_cmim w=3.6u   l=3.6u
-xc4b2_first_integrating    x_first_integrating 0                       cap_cmim w=2.53u  l=2.53u
-xc4b1_first_integrating    x_first_integrating 0                       cap_cmim w=1.775u l=1.775u
-xc4b0_first_integrating    x_first_integrating 0                       cap_cmim w=1.24u  l=1.24u
+xc4b4_first_integrating    x_first_integrating 0                       cap_cmim w=5.11u  l=5.11u
 xwx_first_integrating      x_first_integrating 0 cparasitic c=10f
 xwn_first_integrating      n_first_integrating 0 cparasitic c=10f
 rx_first_integrating       x_first_integrating 0 1e12
@@ -80,10 +77,7 @@ xwv_first_integrating      out_first_integrating 0 cparasitic c=15f
 xcc1_first_integrating     cx_first_integrating out_first_integrating  cap_cmim w=8.11u  l=8.11u
 xcch1_first_integrating    cx_first_integrating cn_first_integrating   cap_cmim w=8.11u  l=8.11u
 xcc4_first_integrating     cx_first_integrating 0                      cap_cmim w=7.621u l=7.621u
-xcc4b3_first_integrating   cx_first_integrating 0                      cap_cmim w=3.6u   l=3.6u
-xcc4b2_first_integrating   cx_first_integrating 0                      cap_cmim w=2.53u  l=2.53u
-xcc4b1_first_integrating   cx_first_integrating 0                      cap_cmim w=1.775u l=1.775u
-xcc4b0_first_integrating   cx_first_integrating 0                      cap_cmim w=1.24u  l=1.24u
+xcc4b4_first_integrating   cx_first_integrating 0                      cap_cmim w=5.11u  l=5.11u
 xcwx_first_integrating     cx_first_integrating 0 cparasitic c=10f
 xcwn_first_integrating     cn_first_integrating 0 cparasitic c=10f
 cgate_first_integrating    cn_first_integrating 0 55f
@@ -147,12 +141,14 @@ vprobe_second_integrating  n_second_integrating gate_second_integrating 0
 * network, driven from the break
 xc2_second_integrating     x_second_integrating break_second_integrating cap_cmim w=27.45u l=27.45u
 xc2b3_second_integrating   x_second_integrating break_second_integrating cap_cmim w=3.945u l=3.945u
+xc2b2_second_integrating   x_second_integrating break_second_integrating cap_cmim w=2.775u l=2.775u
 xc2b1_second_integrating   x_second_integrating break_second_integrating cap_cmim w=1.945u l=1.945u
-xc6_second_integrating     x_second_integrating break_second_integrating cap_cmim w=8.075u l=8.075u
+xc2b0_second_integrating   x_second_integrating break_second_integrating cap_cmim w=1.36u  l=1.36u
+xc6_second_integrating     x_second_integrating break_second_integrating cap_cmim w=7.47u l=7.47u
 xc5_second_integrating     x_second_integrating 0                        cap_cmim w=31.52u l=31.52u
 xc3_second_integrating     x_second_integrating 0                        cap_cmim w=12.27u l=12.27u
 xc3b3_second_integrating   x_second_integrating 0                        cap_cmim w=3.6u   l=3.6u
-xc3b1_second_integrating   x_second_integrating 0                        cap_cmim w=1.775u l=1.775u
+xc3b0_second_integrating   x_second_integrating 0                        cap_cmim w=1.24u  l=1.24u
 xch2_second_integrating    x_second_integrating n_second_integrating     cap_cmim w=8.11u  l=8.11u
 xwx_second_integrating     x_second_integrating 0 cparasitic c=15f
 xwn_second_integrating     n_second_integrating 0 cparasitic c=10f
@@ -160,8 +156,6 @@ rx_second_integrating      x_second_integrating 0 1e12
 
 * load, C2's clear bits, the idle slicer and a copy of the network
 xc2b4_second_integrating   0 out_second_integrating cap_cmim w=5.605u l=5.605u
-xc2b2_second_integrating   0 out_second_integrating cap_cmim w=2.775u l=2.775u
-xc2b0_second_integrating   0 out_second_integrating cap_cmim w=1.36u  l=1.36u
 xwv_second_integrating     out_second_integrating 0 cparasitic c=15f
 xw6_second_integrating     out_second_integrating 0 cparasitic c=5f
 xslicer_second_integrating vdd 0 out_second_integrating vref_out_integrating 0 0 vdd vdd
@@ -172,12 +166,14 @@ rheld_p_second_integrating xslicer_second_integrating.hold_p vref_out_integratin
 rheld_n_second_integrating xslicer_second_integrating.hold_n vref_out_integrating 1e9
 xcc2_second_integrating    cx_second_integrating out_second_integrating  cap_cmim w=27.45u l=27.45u
 xcc2b3_second_integrating  cx_second_integrating out_second_integrating  cap_cmim w=3.945u l=3.945u
+xcc2b2_second_integrating  cx_second_integrating out_second_integrating  cap_cmim w=2.775u l=2.775u
 xcc2b1_second_integrating  cx_second_integrating out_second_integrating  cap_cmim w=1.945u l=1.945u
-xcc6_second_integrating    cx_second_integrating out_second_integrating  cap_cmim w=8.075u l=8.075u
+xcc2b0_second_integrating  cx_second_integrating out_second_integrating  cap_cmim w=1.36u  l=1.36u
+xcc6_second_integrating    cx_second_integrating out_second_integrating  cap_cmim w=7.47u l=7.47u
 xcc5_second_integrating    cx_second_integrating 0                       cap_cmim w=31.52u l=31.52u
 xcc3_second_integrating    cx_second_integrating 0                       cap_cmim w=12.27u l=12.27u
 xcc3b3_second_integrating  cx_second_integrating 0                       cap_cmim w=3.6u   l=3.6u
-xcc3b1_second_integrating  cx_second_integrating 0                       cap_cmim w=1.775u l=1.775u
+xcc3b0_second_integrating  cx_second_integrating 0                       cap_cmim w=1.24u  l=1.24u
 xcch2_second_integrating   cx_second_integrating cn_second_integrating   cap_cmim w=8.11u  l=8.11u
 xcwx_second_integrating    cx_second_integrating 0 cparasitic c=15f
 xcwn_second_integrating    cn_second_integrating 0 cparasitic c=10f
@@ -209,14 +205,14 @@ vprobe_second_holding      n_second_holding gate_second_holding 0
 * network, driven from the break
 xc2_second_holding         n_second_holding break_second_holding cap_cmim w=27.45u l=27.45u
 xc2b3_second_holding       n_second_holding break_second_holding cap_cmim w=3.945u l=3.945u
+xc2b2_second_holding       n_second_holding break_second_holding cap_cmim w=2.775u l=2.775u
 xc2b1_second_holding       n_second_holding break_second_holding cap_cmim w=1.945u l=1.945u
+xc2b0_second_holding       n_second_holding break_second_holding cap_cmim w=1.36u  l=1.36u
 xch2_second_holding        0 n_second_holding                    cap_cmim w=8.11u  l=8.11u
 xwn_second_holding         n_second_holding 0 cparasitic c=10f
 
 * load, C2's clear bits, C4 and its array, the tracking slicer and a copy
 xc2b4_second_holding       0 out_second_holding cap_cmim w=5.605u l=5.605u
-xc2b2_second_holding       0 out_second_holding cap_cmim w=2.775u l=2.775u
-xc2b0_second_holding       0 out_second_holding cap_cmim w=1.36u  l=1.36u
 xc4_second_holding         0 out_second_holding cap_cmim w=7.621u l=7.621u
 xc4b4_second_holding       0 out_second_holding cap_cmim w=5.11u  l=5.11u
 xc4b3_second_holding       0 out_second_holding cap_cmim w=3.6u   l=3.6u
@@ -229,7 +225,9 @@ xslicer_second_holding     vdd 0 out_second_holding vref_out_holding 0 vdd 0 vdd
 +                          slicer_second_holding gt_comp
 xcc2_second_holding        cn_second_holding out_second_holding  cap_cmim w=27.45u l=27.45u
 xcc2b3_second_holding      cn_second_holding out_second_holding  cap_cmim w=3.945u l=3.945u
+xcc2b2_second_holding      cn_second_holding out_second_holding  cap_cmim w=2.775u l=2.775u
 xcc2b1_second_holding      cn_second_holding out_second_holding  cap_cmim w=1.945u l=1.945u
+xcc2b0_second_holding      cn_second_holding out_second_holding  cap_cmim w=1.36u  l=1.36u
 xcch2_second_holding       0 cn_second_holding                   cap_cmim w=8.11u  l=8.11u
 xcwn_second_holding        cn_second_holding 0 cparasitic c=10f
 cgate_second_holding       cn_second_holding 0 55f

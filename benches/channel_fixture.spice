@@ -5,7 +5,6 @@
 * rst_n and the keying node key. The supply ramps in 1 us and reaches 90 %
 * at 0.9 us.
 
-.include $ROOT/spice/gt_biquad.spice
 .include $ROOT/spice/gt_channel.spice
 .include $ROOT/benches/trim_codes.spice
 

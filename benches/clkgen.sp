@@ -18,7 +18,6 @@ clkgen  non-overlap and delayed-phase lead of the clock phases
 * Each edge is looked for from 200 ns before the edge it follows, so that an
 * overlap or a late early phase prints a negative time and not the next cycle.
 
-.include $ROOT/spice/gt_biquad.spice
 .include $ROOT/benches/trim_codes.spice
 
 .param stop  = 8.2u

@@ -27,7 +27,6 @@ rin     ref_source vin     10k
 
 * ---------------------------------------------------------------- biquad
 * The fixture holds the phase lines by DC sources, so that they add no noise.
-.include $ROOT/spice/gt_biquad.spice
 .include $ROOT/benches/biquad_fixture.spice
 xtrim   vdd 0 t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0 t4_4 t4_3 t4_2 t4_1 t4_0
 + gt_trim_chosen
@@ -57,6 +56,10 @@ xcheck  check 0 0 rppd w=0.5u l=20u b=0
 * temperature probe for kT
 bkelvin kelvin 0 v = temper + 273.15
 rkelvin kelvin 0 1meg
+
+* The names of the core's devices, set in a control block of their own that
+* ngspice runs before the one below.
+.include $ROOT/build/extracted/gt_biquad_devices.control
 
 .control
 set num_threads=1
@@ -107,18 +110,6 @@ set pmos = ( )
 set poly_resistors = ( xbias.xr1 xbias.xro )
 set resistors = ( rin rref rsupply )
 
-* amplifiers
-foreach amplifier xdut.xamp1 xdut.xamp2
-  foreach device xmnc xmnb xmnp xmcp xmn1 xmc1 xmn2 xmc2 xmn3 xmn6 xmc6
-    set nmos = ( $nmos {$amplifier}.$device )
-  end
-  foreach device xmpb xmpt xmps xmp1 xmp2
-    set pmos = ( $pmos {$amplifier}.$device )
-  end
-  set poly_resistors = ( $poly_resistors {$amplifier}.xrl {$amplifier}.xrz )
-  set resistors = ( $resistors r.{$amplifier}.xcc.r1 )
-end
-
 * bias
 foreach device xmca xmna xmcb xmnb xmnc xmss xmsk xmrs xmri xmnf xmni xmnr xmcs xmns
   set nmos = ( $nmos xbias.$device )
@@ -128,26 +119,29 @@ foreach device xmpa xmpb xmpc xmsp xmo1 xmo2 xmo3 xmo4 xmo5 xmo6 xmrd xmpf
 end
 set resistors = ( $resistors r.xbias.xci.r1 r.xbias.xco.r1 r.xbias.xcfi.r1 r.xbias.xcfo.r1 )
 
-* switches and capacitors of the biquad
-foreach device xs1a xs1b xs1c xs2a xs2b xs2c xd1ax xd1ac xd1bc xd1bn xd1cx xd2ax xd2ac xd2bc xd2bn xd2cx xrinv
-  set nmos = ( $nmos xdut.$device )
-end
-set pmos = ( $pmos xdut.xrinp )
-foreach gate xs3a xs3b xs4a xs4b xs5a xs5b xs6a xs6b xsd6 xsdx
-  set nmos = ( $nmos xdut.{$gate}.xm1 )
-  set pmos = ( $pmos xdut.{$gate}.xm2 )
-end
-foreach capacitor xc1 xch1 xc2 xch2 xc3 xc4 xc5 xc6 xcd
-  set resistors = ( $resistors r.xdut.{$capacitor}.r1 )
-end
+* trim registers
 foreach array c2 c3 c4
   foreach bit 0 1 2 3 4
-    foreach device xon xoff xinvn
-      set nmos = ( $nmos xdut.xt{$array}_{$bit}.$device )
-    end
-    set pmos      = ( $pmos xdut.xt{$array}_{$bit}.xinvp )
-    set resistors = ( $resistors r.xdut.xt{$array}_{$bit}.xcap.r1 r.xtrim.r{$array}_{$bit} )
+    set resistors = ( $resistors r.xtrim.r{$array}_{$bit} )
   end
+end
+
+* core, by the names that layout/merge_fingers.py gives the extraction's
+* devices after their nets
+foreach device $core_nmos
+  set nmos = ( $nmos xdut.$device )
+end
+foreach device $core_pmos
+  set pmos = ( $pmos xdut.$device )
+end
+foreach device $core_poly_resistors
+  set poly_resistors = ( $poly_resistors xdut.$device )
+end
+foreach device $core_capacitors
+  set resistors = ( $resistors r.xdut.{$device}.r1 )
+end
+foreach device $core_resistors
+  set resistors = ( $resistors r.xdut.$device )
 end
 
 * comparator

@@ -6,7 +6,6 @@ ringdown  pole frequency and Q of the bandpass from its ring-down
 .param phases     = 0
 .param references = 1
 
-.include $ROOT/spice/gt_biquad.spice
 .include $ROOT/benches/biquad_fixture.spice
 .include $ROOT/benches/ringdown_fixture.spice
 

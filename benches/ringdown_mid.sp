@@ -6,7 +6,6 @@ ringdown_mid  pole Q of the bandpass at mid-code trim
 .param phases     = 0
 .param references = 0
 
-.include $ROOT/spice/gt_biquad.spice
 .include $ROOT/benches/biquad_fixture.spice
 .include $ROOT/benches/ringdown_fixture.spice
 

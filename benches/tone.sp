@@ -33,7 +33,6 @@ vtone   tone_source 0 sin({vdd-0.2} {amplitude} {tone_hz} {release})
 rtone   tone_source vin 10k
 
 * ---------------------------------------------------------------- biquad
-.include $ROOT/spice/gt_biquad.spice
 .include $ROOT/benches/biquad_fixture.spice
 xtrim   vdd 0 t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0 t4_4 t4_3 t4_2 t4_1 t4_0
 + gt_trim_chosen

@@ -107,9 +107,12 @@ medium where it costs a limit.
      - No configuration checks the drawn biquad, so the extracted fp, Q and
        Hp limits could pass on the schematic.
      - high
-     - The biquad is not drawn yet. A configuration of kind analog for
-       ``gt_biquad`` with both amplifiers comes with the layout.
-     - Listed in ``signoff/pending`` until the layout exists.
+     - ``gt_biquad`` is drawn with both amplifiers. ``signoff/biquad.toml``
+       (kind analog) checks its DRC, LVS and extraction, and every bench
+       of both configurations that holds the core simulates the extraction.
+     - ``ringdown`` of ``signoff/biquad.toml``, and ``ringdown``,
+       ``ringdown_mid`` and ``tone`` of ``signoff/channel.toml``, at every
+       corner that their rows name.
    * - R2-3
      - A bias that never starts passes a settling measure taken against its
        own final value.

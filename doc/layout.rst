@@ -88,9 +88,9 @@ gives the drawn devices against the netlist.
      - two of 16.56 um by 30 um
      - +0.01 %
    * - C6
-     - 8.075 um
-     - 8.08 um
-     - +0.12 %
+     - 7.47 um
+     - as the netlist
+     - none
    * - trim bits
      - 1.24 um to 5.605 um
      - on the generator's 10 nm grid
@@ -146,30 +146,54 @@ each.
      - Wiring
      - Largest parts
    * - x1
-     - 27.7 fF
+     - 27.9 fF
      - vss 14.2, ci1 3.9, vref_in 2.7, s4 1.7, n1 1.4 fF
    * - x2
-     - 40.3 fF
+     - 40.6 fF
      - vss 17.6, sd 7.1, s5 3.9, s3 2.5, vref_in 2.1 fF
    * - n1
-     - 21.8 fF
+     - 21.9 fF
      - vss 8.6, amplifier 1's tail 4.1, ci1 2.1, vref_in 2.1 fF
    * - n2
-     - 16.3 fF
+     - 16.4 fF
      - vss 6.2, amplifier 2's tail 3.9, vref_in 1.7 fF
 
 On ``x2`` the metal of its ten switches, C3's trim bus, the TopMetal1
 bridges and the plate edges of five capacitors make up most of it. No phase
-line couples more than 0.5 fF into any summing node. The ring-down of the
-core alone meets its row on this extraction with the codes chosen on the
-schematic, and ``signoff/pending`` holds the wiring aim as open.
+line couples more than 0.5 fF into any summing node, but the inverted
+phases couple up to four times more than the early ones, which sets the
+width of the dummies (Design failures, section 8.10). ``signoff/pending``
+holds the wiring aim as open.
 
-5. What is not done
-===================
+5. Extracted netlist
+====================
 
-The channel's benches still simulate the schematic of ``gt_biquad``. The
-extraction gives each finger of a device its own instance, 392 against the
-160 devices that LVS matches, with 995 wiring capacitors. On this machine
-the core's ring-down at tt took 6.3 CPU minutes on the extraction and 3.0
-on the schematic. Moving every channel bench to the extraction waits for
-CPU time, and so does choosing the trim codes from the typical extraction.
+``make extraction`` runs ``signoff extract`` and then
+``layout/merge_fingers.py``, and writes the netlist that both
+configurations simulate. Magic's netlist is flat and gives each gate
+finger its own transistor, 392 devices against the 160 that LVS matches,
+with 994 wiring capacitors of 1277 fF in all. The script joins the
+fingers of one size between the same nets into one instance with m equal to
+their count and the mean junction areas and perimeters, which the kit's
+model multiplies back, and keeps every capacitor, resistor and net as Magic
+wrote them. The 314 transistors become 132 instances, 210 devices in all.
+Each device is named after its nets, such as
+``xn_out_ibias2_xamp2_s6``, so that the device breakdown of the noise bench
+names a place in the circuit. The sign-off's ``pex`` check takes the
+netlist only where it matches the schematic and holds at least half of
+Magic's capacitance.
+
+The core's ring-down at tt with the codes then chosen on the schematic gave
+fp -0.553 % and Q -12.7 % on the merged netlist in 2.7 CPU minutes, and
+-0.356 % and -14.0 % on Magic's own in 6.3, both at reltol 1e-4. At that
+tolerance the ring-down of the biquad configuration is not one damped sine
+(Design failures, section 8.8), and at 1e-5 the merged netlist gave
+fp -0.44 % and Q -12.8 %, which the channel's deck, at 1e-4, also gave on it
+(-0.43 % and -13.4 %). Merging therefore moves no figure beyond what the
+tolerance does, and it halves the time.
+
+That Q error was the wiring in parallel with C6, which Design failures,
+section 8.7 traces. C6 is now drawn at 7.47 um in place of the 8.075 um
+centred on the schematic, 14 % less capacitance, and the trim codes are
+chosen again from the typical extraction, as the page "Trim codes of the
+biquad" records.

@@ -28,9 +28,9 @@ builds at mid code.
    * - C2
      - 3.0 fF
      - -48 to +45 fF
-     - -0.144 %
-     - +0.099 %
-     - -0.078 %
+     - -0.145 %
+     - +0.100 %
+     - -0.079 %
    * - C3
      - 2.5 fF
      - -40 to +37.5 fF
@@ -40,23 +40,23 @@ builds at mid code.
    * - C4
      - 2.5 fF
      - -40 to +37.5 fF
-     - +1.154 %
-     - +1.154 %
-     - +0.622 %
+     - +1.156 %
+     - +1.156 %
+     - +0.627 %
 
 C2 carries the fine fp trim, C4 the coarse fp and Q trim, and C3 the gain.
 
 2. Typical trim
 ===============
 
-The input is the typical schematic ring-down and tone of the biquad with
-every array at mid code, on the Miller amplifier and the buffered
-references. The ring-down comes from ``signoff sim`` of ``ringdown_mid`` at
-tt, which gave fp +0.384 % and Q +2.172 % for the positive step, and fp
-+0.383 % and Q +2.106 % for the negative step. The tone comes from ngspice
-on a copy of the typical ``tone`` deck with the mid-code subcircuit in place
-of the chosen one, which gave Hp +4.558 % at the nominal fp. The mean of the
-two steps is the input, so that the trim centres the two polarities.
+The input is the typical ring-down and tone of the extracted core with
+every array at mid code, in the channel's decks. The ring-down comes from
+``signoff sim`` of ``ringdown_mid`` at tt, which gave fp -0.197 % and
+Q +0.103 % for the positive step, and fp -0.196 % and Q +0.090 % for the
+negative step. The tone comes from ngspice on a copy of the typical
+``tone`` deck with the mid-code subcircuit in place of the chosen one,
+which gave Hp +5.835 % at the nominal fp. The mean of the two steps is the
+input, so that the trim centres the two polarities.
 
 The table below gives the input and the output of the search.
 
@@ -69,13 +69,13 @@ The table below gives the input and the output of the search.
      - Q
      - Hp at nominal fp
    * - Measured at mid code
-     - +0.383 %
-     - +2.139 %
-     - +4.558 %
-   * - Predicted at C2 10, C3 10, C4 15
-     - +0.095 %
-     - +0.389 %
-     - -0.427 %
+     - -0.197 %
+     - +0.097 %
+     - +5.835 %
+   * - Predicted at C2 15, C3 9, C4 16
+     - -0.052 %
+     - -0.003 %
+     - -0.422 %
 
 The search refers the Hp error to the actual pole through the detuning
 2Q dfp/fp, predicts every one of the 32768 code sets to first order, and
@@ -90,7 +90,7 @@ networks, typed by hand.
 
 The codes are written by::
 
-    python3 benches/trim_codes.py 0.383 2.139 4.558
+    python3 benches/trim_codes.py -0.197 0.097 5.835
 
 which reads the capacitors from spice/gt_biquad.spice and rewrites
 benches/trim_codes.spice.

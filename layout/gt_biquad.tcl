@@ -733,7 +733,7 @@ proc draw_capacitor_core {} {
 
 # ---------------------------------------------------------------- summing-side switches
 
-# The summing-side switches with their half-width dummies form one row west
+# The summing-side switches with their 0.3 um dummies form one row west
 # of the array, xs1c xd1cx xd1ax xs1a xd1ac xd1bc xs1b xd1bn. Drains and
 # sources join in metal2 bars on the side facing the array, and the gates
 # reach the metal3 phase lines on the far side. The netlist keeps them as
@@ -758,13 +758,13 @@ proc draw_summing_switches {integrator} {
     if {$i == 1} {set a p1; set bc p2} else {set a p2; set bc p1}
     set devices [list \
         xs${i}c  1   $bc   \
-        xd${i}cx 0.5 ${bc}b \
-        xd${i}ax 0.5 ${a}b  \
+        xd${i}cx 0.3 ${bc}b \
+        xd${i}ax 0.3 ${a}b  \
         xs${i}a  1   $a    \
-        xd${i}ac 0.5 ${a}b  \
-        xd${i}bc 0.5 ${bc}b \
+        xd${i}ac 0.3 ${a}b  \
+        xd${i}bc 0.3 ${bc}b \
         xs${i}b  1   $bc   \
-        xd${i}bn 0.5 ${bc}b]
+        xd${i}bn 0.3 ${bc}b]
     set index 0
     foreach {name width phase} $devices {
         set x [expr {$x0 + $index * $pitch}]
@@ -772,6 +772,12 @@ proc draw_summing_switches {integrator} {
         foreach side {-1 1} {
             set strip [expr {$x + $side * 0.255}]
             paint_box metal2 [expr {$strip - 0.1}] [expr {$y - 0.1}] [expr {$strip + 0.1}] [expr {$bar + 0.1}]
+        }
+        # A dummy's contact metal alone is under the Metal1 area of M1.d, so
+        # one bar joins its source and drain, which are one net, across the
+        # gate and between the gate pads.
+        if {$width < 0.5} {
+            paint_box metal1 [expr {$x - 0.355}] [expr {$y - 0.105}] [expr {$x + 0.355}] [expr {$y + 0.105}]
         }
         set line [expr {$y + [dict get $::phase_y $phase]}]
         set pad  [expr {$y - $width / 2.0 - 0.22}]
@@ -1091,7 +1097,7 @@ set caps2 {
     xc5_a 16.56 30.0  x2  s5  2.0
     xc5_b 16.56 30.0  x2  s5  4.0
     xcd   25.77 25.77 x2  sd  4.0
-    xc6   8.08  8.08  x2  s6  4.0
+    xc6   7.47  7.47  x2  s6  4.61
     xc3   12.27 12.27 x2  s3  4.0
     xch2  8.11  8.11  x2  n2  8.0
     xc2   27.45 27.45 ci2 out 4.0

@@ -11,10 +11,13 @@
 * are transmission gates on the delayed phases (bottom-plate sampling).
 * The summing-side switches are 1 um wide, because the charge that they inject
 * every cycle settles as an output offset of about Q/C6 plus Q/C4. Each of
-* them has a half-width dummy on either summing-side terminal, shorted and
-* driven by the inverted early phase, which takes back the half of the
-* channel charge that lands there. At tt the dummies took the offset from
-* +15.3 mV to -1.5 mV.
+* them has a dummy on either summing-side terminal, shorted and driven by the
+* inverted early phase, which takes back the charge that lands there. At tt
+* half-width dummies took the schematic's offset from +15.3 mV to -1.5 mV.
+* The dummies are 0.3 um wide, because the drawn phase lines couple more of
+* the inverted phases into the summing nodes than of the early ones. On the
+* extraction the offset at tt was -5.0 mV with 0.5 um dummies, -2.8 mV with
+* 0.3 um and -4.0 mV with 0.2 um.
 * MIM top plates (PLUS) face the summing nodes.
 * C1, C2 and C5 are the solver's values. C3, C4 and C6 were first re-centred
 * with benches/centre_capacitors.py on a typical ring-down with wider
@@ -39,12 +42,12 @@ xch1   x1  n1    cap_cmim w=8.11u  l=8.11u
 xs1a   ci1 p1 x1       vss sg13_lv_nmos w=1u l=0.13u ng=1
 xs1b   ci1 p2 n1       vss sg13_lv_nmos w=1u l=0.13u ng=1
 xs1c   x1  p2 vref_in  vss sg13_lv_nmos w=1u l=0.13u ng=1
-* dummies, half width, on the inverted phases
-xd1ax  x1  p1b x1  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd1ac  ci1 p1b ci1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd1bc  ci1 p2b ci1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd1bn  n1  p2b n1  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd1cx  x1  p2b x1  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* dummies on the inverted phases
+xd1ax  x1  p1b x1  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xd1ac  ci1 p1b ci1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xd1bc  ci1 p2b ci1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xd1bn  n1  p2b n1  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xd1cx  x1  p2b x1  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xw1x   x1  vss cparasitic c=10f
 xw1n   n1  vss cparasitic c=10f
 xw1v   v1  vss cparasitic c=15f
@@ -71,12 +74,12 @@ xch2   x2  n2    cap_cmim w=8.11u  l=8.11u
 xs2a   ci2 p2 x2       vss sg13_lv_nmos w=1u l=0.13u ng=1
 xs2b   ci2 p1 n2       vss sg13_lv_nmos w=1u l=0.13u ng=1
 xs2c   x2  p1 vref_in  vss sg13_lv_nmos w=1u l=0.13u ng=1
-* dummies, half width, on the inverted phases
-xd2ax  x2  p2b x2  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2ac  ci2 p2b ci2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2bc  ci2 p1b ci2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2bn  n2  p1b n2  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2cx  x2  p1b x2  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* dummies on the inverted phases
+xd2ax  x2  p2b x2  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xd2ac  ci2 p2b ci2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xd2bc  ci2 p1b ci2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xd2bn  n2  p1b n2  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xd2cx  x2  p1b x2  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xw2x   x2  vss cparasitic c=10f
 xw2n   n2  vss cparasitic c=10f
 xw2v   out vss cparasitic c=15f
@@ -98,8 +101,11 @@ xtc3_1 x2  s3 vref_in trim_c3_1 vdd vss gt_biquad_trim_bit w=1.775u
 xtc3_0 x2  s3 vref_in trim_c3_0 vdd vss gt_biquad_trim_bit w=1.24u
 xw3s   s3  vss cparasitic c=5f
 
-* C6, damping, inverting and delay-free
-xc6    x2  s6    cap_cmim w=8.075u l=8.075u
+* C6, damping, inverting and delay-free. It is drawn 11 % smaller than
+* centred on the schematic, because the drawn core adds about 9 fF in
+* parallel with it: the bottom plate of Cd, joined to x2 out of reset, lies
+* 6.4 fF from s6 through the reset gate, and x2 and s3 add the rest.
+xc6    x2  s6    cap_cmim w=7.47u l=7.47u
 xs6a   s6  vref_out p1d p1db vdd vss gt_tgate
 xs6b   s6  out      p2d p2db vdd vss gt_tgate
 xw6s   s6  vss cparasitic c=5f

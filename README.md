@@ -7,10 +7,10 @@ switched-capacitor bandpass at fp = 0.20431 fs (204.31 kHz at the 1 MHz
 clock). The bandpass is the Sanchez-Sinencio, Silva-Martinez and Geiger type-I
 (SSGI) biquad with a Ki-89 first integrator and a Nagaraj-86 second
 integrator, built on two-stage Miller amplifiers of 40 dB with a linear
-load. This is the second transistor cut of the whole channel, closed on
-schematics at the three corners. The biquad core is drawn in Magic, and its
-own configuration simulates the extraction, while the channel's benches
-still simulate its schematic.
+load. This is the second transistor cut of the whole channel, closed at the
+three corners. The biquad core is drawn in Magic, and every bench that holds
+it, in both configurations, simulates its extraction, while the other
+blocks are simulated as schematics.
 
 ## 1. Block diagram
 
