@@ -25,6 +25,8 @@ clkgen  non-overlap and delayed-phase lead of the clock phases
 * ---------------------------------------------------------------- supply
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 1
+* the chip's supply decoupling, as in the fixtures
+cdecouple vdd 0 100p
 
 * ---------------------------------------------------------------- clocks
 vclock  clock_source 0 pulse(0 {vdd} 0 2n 2n 498n 1u)

@@ -11,8 +11,9 @@ wake_fp  wake time and supply current, keying at fp
 .control
 set num_threads=1
 * Any XSPICE device makes ngspice cut trtol from 7 to 1, which costs a third
-* of the run, so it is set to the fixture's speed setting.
-set xtrtol = $&xspice_trtol
+* of the run, so it is set back to 7. The fixture's speed setting of 14
+* stopped this run at fast_hot with a timestep too small at 83.5 us.
+set xtrtol = 7
 save bp vref_out xchannel.xfilter.v1 xchannel.cmp wake_level vsupply#branch
 stop when v(wake_level) > 0.5
 run

@@ -81,7 +81,8 @@ medium where it costs a limit.
      - high
      - Summing-side switches are NMOS near ``vref_in``, source-side switches
        are transmission gates sized for 15 kohm at slow_cold.
-     - ``ringdown`` and ``tone`` at slow_cold. The crossings are pending.
+     - ``ringdown`` and ``tone`` at slow_cold, and ``make crossings``
+       (Crossed corners, mismatch and speed, section 1).
    * - DR-9
      - C4 cannot carry the fine fp trim, and the paper's copy prints
        S(fp, C4) = -0.5.
@@ -150,7 +151,7 @@ medium where it costs a limit.
      - The second stage drives a linear rppd load. ``amp_loop`` reads A0 at
        the ends of the output range of the keyed ``wake_fp`` run at tt,
        which ``wake_fp`` prints. ``ringdown_fit.py`` prints the fit's rms
-       residual against the first peak, 0.072, 0.004 and 0.113 % of it at
+       residual against the first peak, 0.026, 0.005 and 0.037 % of it at
        tt, slow_cold and fast_hot in the CI run named in the README's
        results. The large-signal integrator transient is not run.
      - ``amp_gain_spread`` and ``ringdown_polarity`` at every corner.
@@ -195,7 +196,7 @@ medium where it costs a limit.
        repeats the channel's ring-down. The whole-channel decks take a
        20 ns step ceiling and a truncation-error factor of 14, and
        ``make speed-check`` runs them without, at every corner.
-     - The CPU table of README section 3.
+     - The CPU table of README section 2.
    * - R3-7
      - The leaf schematics were device tables typed out by scripts, and the
        comparator load and the clock and bias fixture were repeated in four
