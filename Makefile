@@ -52,7 +52,7 @@ CHANNEL_RUN := build/signoff/channel.sim.wake_fp/spec/wake_fp/tt
 PHASE_OUT   := build/signoff/carrier_phase
 PHASES      := 0,90,180,270
 
-channel: netlists rtl
+channel: netlists rtl extraction
 	@mkdir -p doc
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
 	signoff sim signoff/channel.toml wake_fp --corner tt; status=$$?; \
@@ -60,7 +60,7 @@ channel: netlists rtl
 	$(PYTHON) -B benches/plot_channel.py $(CHANNEL_RUN)/channel.txt doc/channel_tt.png || exit 1; \
 	exit $$status
 
-carrier-phase: netlists rtl
+carrier-phase: netlists rtl extraction
 	@mkdir -p doc
 	signoff sim -j 4 --out $(PHASE_OUT) signoff/channel.toml wake_fp --corner tt \
 	    --at carrier_phase_deg=$(PHASES); status=$$?; \
@@ -91,27 +91,27 @@ MISMATCH_OUT  := build/signoff/mismatch
 CROSSED       := ss_hot,ff_cold,ss_bcs,ff_wcs
 CROSS_BENCHES := bias_start amp_loop clkgen envdet comp_offset offset
 
-offset-corners: netlists rtl
+offset-corners: netlists rtl extraction
 	@mkdir -p $(MISMATCH_OUT)
 	signoff sim -j 4 --out $(MISMATCH_OUT)/offset signoff/channel.toml offset \
 	    --corner slow_cold,fast_hot --samples 30 > $(MISMATCH_OUT)/offset.log; \
 	status=$$?; cat $(MISMATCH_OUT)/offset.log; exit $$status
 
-fp-mismatch: netlists rtl
+fp-mismatch: netlists rtl extraction
 	@mkdir -p $(MISMATCH_OUT)
 	signoff sim -j 4 --out $(MISMATCH_OUT)/ringdown signoff/channel.toml ringdown \
 	    --corner tt --samples 10 > $(MISMATCH_OUT)/ringdown.log; \
 	status=$$?; cat $(MISMATCH_OUT)/ringdown.log; exit $$status
 
 # The whole-channel runs without their speed settings, to compare with CI.
-speed-check: netlists rtl
+speed-check: netlists rtl extraction
 	@mkdir -p $(MISMATCH_OUT)
 	signoff sim -j 4 --out $(MISMATCH_OUT)/speed signoff/channel.toml \
 	    wake_fp wake_low wake_high rearm --at step_limit=5n --at xspice_trtol=7 \
 	    > $(MISMATCH_OUT)/speed.log; \
 	status=$$?; cat $(MISMATCH_OUT)/speed.log; exit $$status
 
-crossings: netlists rtl
+crossings: netlists rtl extraction
 	@mkdir -p $(MISMATCH_OUT)
 	signoff sim -j 4 --samples 0 --out $(MISMATCH_OUT)/crossings signoff/crossings.toml \
 	    $(CROSS_BENCHES) --corner $(CROSSED) > $(MISMATCH_OUT)/crossings.log; \
