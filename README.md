@@ -41,80 +41,83 @@ describes the drawn core and its checks.
 
 ## 2. Results
 
-All figures below are schematic figures from one run, the CI run
-(`bash .ci/run`, which calls `signoff run signoff/biquad.toml` and
-`signoff run signoff/channel.toml`) on a clean clone of commit edc334d.
-Nothing is extracted or modelled yet. The trim codes in force are C2 10, C3
-10 and C4 15, chosen at tt as the page "Trim codes of the biquad" in doc/
+All figures below come from one run, the CI run (`bash .ci/run`, which
+calls `signoff run signoff/biquad.toml` and `signoff run
+signoff/channel.toml`) on a clean clone of commit 2a19a16. The biquad core
+is simulated as its extraction, with the fingers of each device merged
+(`make extraction`), and the other blocks as schematics. Nothing is
+modelled yet. The trim codes in force are C2 15, C3 9 and C4 16, chosen
+from the typical extraction as the page "Trim codes of the biquad" in doc/
 records. The table gives each row of the limits and of the project's own
 with its figure at each corner that the run gives it.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| fp error after trim | within 1.0 % | +0.072 % | +0.029 % | +0.018 % |
-| fp error after trim, biquad configuration | within 1.0 % | +0.072 % | +0.029 % | +0.018 % |
-| Q error after trim | within 5 % | +0.84 % | +0.95 % | -2.01 % |
-| Hp error after trim | within 6 % | -0.63 % | -0.21 % | -2.44 % |
-| Q error at mid code (stretch) | within 3 % | +2.18 % | | |
+| fp error after trim | within 1.0 % | -0.101 % | -0.005 % | -0.327 % |
+| fp error after trim, biquad configuration | within 1.0 % | -0.110 % | +0.003 % | -0.189 % |
+| Q error after trim | within 5 % | -0.06 % | +2.19 % | -3.62 % |
+| Hp error after trim | within 6 % | -0.60 % | +1.11 % | -4.20 % |
+| Q error at mid code (stretch) | within 3 % | +0.10 % | | |
 | amplifier A0, both amplifiers | 38.5 to 41.5 dB | 40.68 dB | 40.30 dB | 40.96 dB |
-| phase margin, first and second | at least 60 deg | 82.8 and 69.8 deg | 82.4 and 69.8 deg | 83.5 and 69.8 deg |
-| A0 over the output range (own) | within 4 % | 0.92 % | 2.57 % | 0.94 % |
-| fp of the two step polarities (own) | within 0.2 % | -0.018 % | -0.009 % | +0.035 % |
-| charge left on the references (own) | within 0.1 % | -0.023 % | -0.025 % | -0.018 % |
-| output offset, 30 samples, mean and 3 sigma | within 5 mV | -1.50 to +0.49 mV | | |
-| comparator offset, 30 samples (own) | within 2 mV | -2.37 to +2.80 mV, missed | | |
-| noise margin, 6 sigma plus 5 mV (own) | at most 15 mV | 32.0 mV, missed | 27.9 mV, missed | 36.8 mV, missed |
+| phase margin, first and second | at least 60 deg | 82.9 and 69.0 deg | 82.5 and 69.1 deg | 83.6 and 68.8 deg |
+| A0 over the output range (own) | within 4 % | 1.13 % | 2.79 % | 1.57 % |
+| fp of the two step polarities (own) | within 0.2 % | +0.001 % | -0.007 % | +0.001 % |
+| charge left on the references (own) | within 0.1 % | -0.012 % | +0.015 % | -0.012 % |
+| output offset, 30 samples, mean and 3 sigma | within 5 mV | -3.70 to -2.04 mV | | |
+| comparator offset, 30 samples (own) | within 2 mV | -1.78 to +1.59 mV | | |
+| noise margin, 6 sigma plus 5 mV (own) | at most 15 mV | 19.0 mV, missed | 16.7 mV, missed | 21.7 mV, missed |
 | envelope step (own) | at least 15 mV | 22.2 mV | 23.3 mV | 20.9 mV |
 | envelope ripple (own) | at most 3 % | 0.53 % | 0.31 % | 1.12 % |
-| clock non-overlap (own) | at least 5 ns | 9.99 ns | 13.99 ns | 7.88 ns |
-| delayed-phase lead (own) | at least 3 ns | 9.20 ns | 12.88 ns | 7.23 ns |
-| bias settling | at most 20 us | 1.28 us | 1.63 us | 1.42 us |
-| supply current | at most 250 uA | 78.6 uA | | |
-| wake at fp | within 150 cycles | 58 cycles | 58 cycles | 63 cycles |
+| clock non-overlap (own) | at least 5 ns | 9.99 ns | 13.97 ns | 7.88 ns |
+| delayed-phase lead (own) | at least 3 ns | 9.14 ns | 12.78 ns | 7.19 ns |
+| bias settling | at most 20 us | 1.61 us | 1.88 us | 1.10 us |
+| supply current | at most 250 uA | 79.3 uA | | |
+| wake at fp | within 150 cycles | 58 cycles | 63 cycles | 63 cycles |
 | wake at 0.7 fp | never | 0 wakes | 0 wakes | 0 wakes |
 | wake at 1.4 fp | never | 0 wakes | 0 wakes | 0 wakes |
 | re-arm run, first wake at fp | within 150 cycles | 58 cycles | | |
 | re-arm run, wake at the end of the pulse | low | 0 V | | |
 | re-arm run, 0.7 fp after the pulse | never | 0 wakes | | |
-| re-arm run, fp again | within 150 cycles | 63 cycles | | |
+| re-arm run, fp again | within 150 cycles | 68 cycles | | |
 
 The missed rows are open in signoff/pending with their cause, and so are
 the rows of the model, the counter's bench and the flow, which are not
-built yet, and the biquad row, which waits for the layout. The noise is an
-estimate from .noise with the clocks held in one phase at a time, and the
-replica path of `vref_out` in `gt_bias` carries most of it. The ring-down
-fits leave an rms residual of 0.072 %, 0.004 % and 0.113 % of the first
-peak at tt, slow_cold and fast_hot.
+built yet. The noise is an estimate from .noise with the clocks held in one
+phase at a time. The ring-down fits leave an rms residual of 0.026 %,
+0.005 % and 0.037 % of the first peak at tt, slow_cold and fast_hot. The
+drawn core's own figures, its area of 40,106 um2 and its 1277 fF of
+wiring, come from the same run of `signoff/biquad.toml`.
 
 At tt the channel woke after 58 cycles at each of four carrier phases in
 `make carrier-phase`, run on the first cut and recorded in
 doc/carrier_phase.txt, so the benches keep the phase of 0 deg.
 doc/channel_tt.png shows `bp`, `vref_out` and `cmp` of the tt run of
-`wake_fp` in the CI run, which ends as `wake` rises.
+`wake_fp` in the same CI run, which ends as `wake` rises.
 
-The CPU time of each bench in the same CI run, from ngspice's `rusage`,
-is given below, one ngspice thread a run. CI runs the benches side by side
-on the machine's 8 cores, and the whole CI run took 50 minutes. Both
-configurations took 207 CPU minutes, over the budget of 200, and the re-arm
-run took 20.6, over the 15 allowed for one run. Both are open in
+The time of each bench in the same CI run, from ngspice's `rusage`, is
+given below, one ngspice thread a run. The runs are bound by the CPU, so
+the elapsed time that `rusage` prints is their CPU time. CI runs the
+benches side by side on the machine's 8 cores. The whole CI run took 35 minutes, and both
+configurations took 178 CPU minutes against the budget of 200. The re-arm
+run took 15.6, over the 15 allowed for one run, which is open in
 signoff/pending.
 
 | bench | runs | CPU minutes a run | accepted and rejected points a run |
 |---|---|---|---|
-| ringdown, biquad configuration | 3 | 7.2 to 7.5 | 68,000 and 26,500 |
+| ringdown, biquad configuration | 3 | 5.0 to 5.2 | 84,000 and 18,000 |
 | amp_loop | 3 | under 0.1 | |
-| bias_start | 3 | under 0.1 | 700 and 70 |
-| clkgen | 3 | 0.9 to 1.0 | 11,000 and 1,500 |
-| envdet | 3 | 0.3 to 0.4 | 33,000 and 600 |
-| noise | 3 | 1.3 | |
-| offset | 30 | 0.6 on average | 5,100 and 2,000 |
-| comp_offset | 30 | 0.3 on average | 6,100 and 2,100 |
-| ringdown | 3 | 7.3 to 7.4 | 68,000 and 26,500 |
-| ringdown_mid | 1 | 7.5 | 69,000 and 26,600 |
-| tone | 3 | 5.9 to 6.2 | 62,000 and 19,500 |
-| wake_fp | 3 | 5.2 to 5.8 | 53,000 and 16,500 |
-| wake_low, wake_high | 3 each | 10.6 to 11.3 | 107,000 and 33,000 |
-| rearm | 1 | 20.6 | 204,000 and 61,000 |
+| bias_start | 3 | under 0.1 | 800 and 100 |
+| clkgen | 3 | 0.7 | 11,000 and 1,500 |
+| envdet | 3 | 0.3 | 33,000 and 800 |
+| noise | 3 | 1.4 to 1.5 | |
+| offset | 30 | 0.8 on average | 5,100 and 2,100 |
+| comp_offset | 30 | 0.2 on average | 6,100 and 2,100 |
+| ringdown | 3 | 6.4 to 6.7 | 68,000 and 27,000 |
+| ringdown_mid | 1 | 6.6 | 68,000 and 27,000 |
+| tone | 3 | 5.5 to 5.8 | 63,000 and 20,000 |
+| wake_fp | 3 | 5.4 to 5.6 | 45,000 and 18,000 |
+| wake_low, wake_high | 3 each | 8.1 to 8.6 | 71,000 and 29,000 |
+| rearm | 1 | 15.6 | 133,000 and 50,000 |
 
 ## 3. Use
 
@@ -139,8 +142,10 @@ The tests build the netlists and the counter, run the Python tests, then
 `.ci/run` installs what it uses (Debian's make, and NumPy, pytest and the
 KLayout module from PyPI) and calls `make test`, which also draws the core
 with `make layout` and runs the project's rule script `layout/rules.py` on
-it. Other targets are `make carrier-phase` (the wake bench at four carrier
-phases), `make netlists`, `make layout-picture`, and the runs outside CI
+it, and writes the extracted netlist that both configurations simulate
+with `make extraction`. Other targets are `make carrier-phase` (the wake
+bench at four carrier phases), `make netlists`, `make layout-picture`, and
+the runs outside CI
 that doc/corners.rst records: `make offset-corners`, `make fp-mismatch`,
 `make speed-check` and `make crossings`. One
 bench runs alone at one corner with, for example, `signoff sim
