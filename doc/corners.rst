@@ -4,10 +4,12 @@ Crossed corners, mismatch and speed
 
 This page records the runs that CI does not make: the crossed corners, the
 offset samples at the two outer corners, fp and Q over mismatch seeds, and
-the whole-channel decks without their speed settings. Each was run once on
-the design of the commit that adds this page, with the drawn core simulated
-as its extraction, by the make target named in its section, and its figures
-come from that run's printout.
+the whole-channel decks without their speed settings. Each was run once by
+the make target named in its section, on the design of commit 1a7edc7 with
+the drawn core simulated as its extraction, and its figures come from that
+run's printout. The next commit gave the clock bench its supply decoupling,
+which the crossings ran without, and changed no other bench that these
+runs use.
 
 1. Crossed corners
 ==================
@@ -139,15 +141,15 @@ mismatch seeds with the committed codes. Without mismatch it gives fp
 -0.101 % and Q -0.06 %. Over the seeds fp has a mean of +0.056 % and a
 standard deviation of 0.333 %, and Q a mean of -0.04 % and a standard
 deviation of 0.26 %, so the mismatch of the drawn capacitors and amplifiers
-moves the pole by about a third of its 1.0 % limit, and the production trim
-takes it out part by part. The following table gives each seed, as the mean
-of the two step polarities.
+moves the pole by about a third of its 1.0 % limit with the codes of the
+typical part. The following table gives each sample, as the mean of the two
+step polarities.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 40 40
 
-   * - Seed
+   * - Sample
      - fp error
      - Q error
    * - 1
