@@ -183,7 +183,8 @@ names a place in the circuit. The sign-off's ``pex`` check takes the
 netlist only where it matches the schematic and holds at least half of
 Magic's capacitance.
 
-The core's ring-down at tt with the codes then chosen on the schematic gave
+``signoff sim`` of the biquad configuration's ring-down at tt, on the core
+of commit 75f2bc6 with the codes then chosen on the schematic, gave
 fp -0.553 % and Q -12.7 % on the merged netlist in 2.7 CPU minutes, and
 -0.356 % and -14.0 % on Magic's own in 6.3, both at reltol 1e-4. At that
 tolerance the ring-down of the biquad configuration is not one damped sine

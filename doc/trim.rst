@@ -49,8 +49,8 @@ C2 carries the fine fp trim, C4 the coarse fp and Q trim, and C3 the gain.
 2. Typical trim
 ===============
 
-The input is the typical ring-down and tone of the extracted core with
-every array at mid code, in the channel's decks. The ring-down comes from
+The input is the typical ring-down and tone of the extracted core of
+commit 1a7edc7 with every array at mid code, in the channel's decks. The ring-down comes from
 ``signoff sim`` of ``ringdown_mid`` at tt, which gave fp -0.197 % and
 Q +0.103 % for the positive step, and fp -0.196 % and Q +0.090 % for the
 negative step. The tone comes from ngspice on a copy of the typical
