@@ -81,7 +81,8 @@ carrier-phase: netlists rtl extraction
 
 # ---------------------------------------------------------------- mismatch and crossings
 # Runs outside CI, recorded in doc/corners.rst. offset-corners takes the 30
-# offset samples to the other two corners, fp-mismatch prints fp and Q over
+# offset samples to the other two corners, on the extraction and on the
+# schematic, fp-mismatch prints fp and Q over
 # ten seeds at tt, speed-check runs the whole-channel decks at the corners of
 # their rows without their speed settings, and crossings runs each block's
 # shortest bench at the four crossed corners of signoff/crossings.toml once,
@@ -93,9 +94,11 @@ CROSS_BENCHES := bias_start amp_loop clkgen envdet comp_offset offset
 
 offset-corners: netlists rtl extraction
 	@mkdir -p $(MISMATCH_OUT)
-	signoff sim -j 4 --out $(MISMATCH_OUT)/offset signoff/channel.toml offset \
-	    --corner slow_cold,fast_hot --samples 30 > $(MISMATCH_OUT)/offset.log; \
-	status=$$?; cat $(MISMATCH_OUT)/offset.log; exit $$status
+	status=0; for configuration in channel schematic; do \
+	    signoff sim -j 4 --out $(MISMATCH_OUT)/offset_$$configuration signoff/$$configuration.toml offset \
+	        --corner slow_cold,fast_hot --samples 30 > $(MISMATCH_OUT)/offset_$$configuration.log || status=1; \
+	    cat $(MISMATCH_OUT)/offset_$$configuration.log; \
+	done; exit $$status
 
 fp-mismatch: netlists rtl extraction
 	@mkdir -p $(MISMATCH_OUT)
@@ -124,6 +127,7 @@ test: all layout extraction
 	$(PYTHON) layout/rules.py build/gds/gt_biquad.gds gt_biquad
 	signoff run signoff/biquad.toml
 	signoff run signoff/channel.toml
+	signoff run signoff/schematic.toml
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 

@@ -134,8 +134,9 @@ doc/channel_tt.png:
     make channel
 
 The tests build the netlists and the counter, run the Python tests, then
-`signoff run signoff/biquad.toml` (the biquad core alone) and
-`signoff run signoff/channel.toml`, and print the open items:
+`signoff run signoff/biquad.toml` (the biquad core alone),
+`signoff run signoff/channel.toml` and `signoff run signoff/schematic.toml`
+(the output offset on the schematic core), and print the open items:
 
     bash .ci/run
 
@@ -162,5 +163,5 @@ signoff/channel.toml rearm --corner tt`.
 | python/ | fits, error budget, solver and charge model |
 | layout/ | the Magic script of the core, the rule script and the picture script |
 | tests/ | Python tests; tests/cases/ holds the synthetic records that tests/cases/make_post_cases.py writes and the rule script's layouts that tests/cases/rules/make_cases.py writes; tests/faults/ holds the planted faults |
-| signoff/ | channel.toml, biquad.toml, crossings.toml, the locked limits, and pending |
+| signoff/ | channel.toml, biquad.toml, schematic.toml, crossings.toml, the locked limits, and pending |
 | doc/ | design review, failures, trim codes, the carrier-phase record, plots |
