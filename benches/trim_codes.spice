@@ -4,9 +4,9 @@
 * Generated file. Each pin is tied to vdd or vss through 1 kohm, as a trim
 * register would drive it.
 
-* measured at mid code: fp -0.197 %, Q +0.097 %, Hp +5.835 %
+* measured at mid code: fp -0.200 %, Q -0.019 %, Hp +5.869 %
 
-* chosen at typical: C2 15, C3 9, C4 16; predicted fp -0.052 %, Q -0.003 %, Hp -0.422 %
+* chosen at typical: C2 15, C3 9, C4 16; predicted fp -0.055 %, Q -0.119 %, Hp -0.383 %
 .subckt gt_trim_chosen vdd vss
 + c2_4 c2_3 c2_2 c2_1 c2_0 c3_4 c3_3 c3_2 c3_1 c3_0 c4_4 c4_3 c4_2 c4_1 c4_0
 rc2_4 c2_4 vss 1k

@@ -141,15 +141,15 @@ proc place_device {device name x y parameters {orient 0}} {
 
 # Gates are joined on metal1 only, so that the stripes' metal2 can run past
 # them to buses above and below the device. Ports 1 labels the terminals.
-proc place_mos {device name x y w l nf {ports 0}} {
+proc place_mos {device name x y w l nf {ports 0} {top_contact 1}} {
     place_device $device $name $x $y \
-        [list w $w l $l nf $nf viagate 0 conn_gates [expr {$nf > 1}] doports $ports]
+        [list w $w l $l nf $nf viagate 0 conn_gates [expr {$nf > 1}] doports $ports topc $top_contact]
 }
 
 # Widen both gate pads to the metal1 minimum area (M1.d), because the kit
 # draws them at 0.04 um2 when the gate has no via.
-proc draw_gate_pads {x y width} {
-    foreach side {-1 1} {
+proc draw_gate_pads {x y width {sides {-1 1}}} {
+    foreach side $sides {
         set centre [expr {$y + $side * ($width / 2.0 + 0.22)}]
         paint_box metal1 [expr {$x - 0.3}] [expr {$centre - 0.08}] [expr {$x + 0.3}] [expr {$centre + 0.08}]
     }
@@ -733,7 +733,7 @@ proc draw_capacitor_core {} {
 
 # ---------------------------------------------------------------- summing-side switches
 
-# The summing-side switches with their 0.3 um dummies form one row west
+# The summing-side switches with their 0.4 um dummies form one row west
 # of the array, xs1c xd1cx xd1ax xs1a xd1ac xd1bc xs1b xd1bn. Drains and
 # sources join in metal2 bars on the side facing the array, and the gates
 # reach the metal3 phase lines on the far side. The netlist keeps them as
@@ -747,6 +747,22 @@ set switch_ci1_x [expr {$switch_x0 + 5.5}]
 set switch_n1_x  [expr {$switch_x0 + 7.7}]
 set phase_y      [dict create p2b -1.6 p1b -2.3 p1 -3.0 p2 -3.7]
 
+# A dummy has one gate contact, on the side of the phase lines. A second
+# pad would face both its source and its drain, which are the summing node,
+# and couple the inverted phase into that node twice as much as a switch's
+# gate couples the early phase. Without the top contact the generator's
+# centre lies 0.095 um below the gate, so the device is placed that much
+# lower. Its source and drain pads reach the top of the diffusion for the
+# Metal1 area of M1.d.
+proc place_dummy {name x y width} {
+    place_mos sg13_lv_nmos $name $x [expr {$y - 0.095}] $width 0.13 1 1 0
+    draw_gate_pads $x $y $width -1
+    foreach side {-1 1} {
+        set strip [expr {$x + $side * 0.255}]
+        paint_box metal1 [expr {$strip - 0.15}] $y [expr {$strip + 0.15}] [expr {$y + $width / 2.0}]
+    }
+}
+
 # Integrator 1 closes switch a on p1 and b and c on p2, integrator 2 the
 # other way round.
 proc draw_summing_switches {integrator} {
@@ -758,26 +774,24 @@ proc draw_summing_switches {integrator} {
     if {$i == 1} {set a p1; set bc p2} else {set a p2; set bc p1}
     set devices [list \
         xs${i}c  1   $bc   \
-        xd${i}cx 0.3 ${bc}b \
-        xd${i}ax 0.3 ${a}b  \
+        xd${i}cx 0.4 ${bc}b \
+        xd${i}ax 0.4 ${a}b  \
         xs${i}a  1   $a    \
-        xd${i}ac 0.3 ${a}b  \
-        xd${i}bc 0.3 ${bc}b \
+        xd${i}ac 0.4 ${a}b  \
+        xd${i}bc 0.4 ${bc}b \
         xs${i}b  1   $bc   \
-        xd${i}bn 0.3 ${bc}b]
+        xd${i}bn 0.4 ${bc}b]
     set index 0
     foreach {name width phase} $devices {
         set x [expr {$x0 + $index * $pitch}]
-        place_single_finger sg13_lv_nmos $name $x $y $width
+        if {[string match xd* $name]} {
+            place_dummy $name $x $y $width
+        } else {
+            place_single_finger sg13_lv_nmos $name $x $y $width
+        }
         foreach side {-1 1} {
             set strip [expr {$x + $side * 0.255}]
             paint_box metal2 [expr {$strip - 0.1}] [expr {$y - 0.1}] [expr {$strip + 0.1}] [expr {$bar + 0.1}]
-        }
-        # A dummy's contact metal alone is under the Metal1 area of M1.d, so
-        # one bar joins its source and drain, which are one net, across the
-        # gate and between the gate pads.
-        if {$width < 0.5} {
-            paint_box metal1 [expr {$x - 0.355}] [expr {$y - 0.105}] [expr {$x + 0.355}] [expr {$y + 0.105}]
         }
         set line [expr {$y + [dict get $::phase_y $phase]}]
         set pad  [expr {$y - $width / 2.0 - 0.22}]

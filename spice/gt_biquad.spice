@@ -12,12 +12,14 @@
 * The summing-side switches are 1 um wide, because the charge that they inject
 * every cycle settles as an output offset of about Q/C6 plus Q/C4. Each of
 * them has a dummy on either summing-side terminal, shorted and driven by the
-* inverted early phase, which takes back the charge that lands there. At tt
-* half-width dummies took the schematic's offset from +15.3 mV to -1.5 mV.
-* The dummies are 0.3 um wide, because the drawn phase lines couple more of
-* the inverted phases into the summing nodes than of the early ones. On the
-* extraction the offset at tt was -5.0 mV with 0.5 um dummies, -2.8 mV with
-* 0.3 um and -4.0 mV with 0.2 um.
+* inverted early phase, which takes back the charge that lands there. The
+* dummies are 0.4 um wide, under half width, because at half width they take
+* back more than the switches leave at fast_hot, and 0.4 um centres the
+* offset over the corners.
+* Each phase line couples into the summing side through the gate pads of its
+* switches and dummies. The wire loads xw1x_p1 to xw2c_p2b carry those
+* couplings with the values of the extraction of the drawn core, because the
+* offset follows them.
 * MIM top plates (PLUS) face the summing nodes.
 * C1, C2 and C5 are the solver's values. C3, C4 and C6 were first re-centred
 * with benches/centre_capacitors.py on a typical ring-down with wider
@@ -43,14 +45,27 @@ xs1a   ci1 p1 x1       vss sg13_lv_nmos w=1u l=0.13u ng=1
 xs1b   ci1 p2 n1       vss sg13_lv_nmos w=1u l=0.13u ng=1
 xs1c   x1  p2 vref_in  vss sg13_lv_nmos w=1u l=0.13u ng=1
 * dummies on the inverted phases
-xd1ax  x1  p1b x1  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xd1ac  ci1 p1b ci1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xd1bc  ci1 p2b ci1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xd1bn  n1  p2b n1  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xd1cx  x1  p2b x1  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xd1ax  x1  p1b x1  vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xd1ac  ci1 p1b ci1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xd1bc  ci1 p2b ci1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xd1bn  n1  p2b n1  vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xd1cx  x1  p2b x1  vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xw1x   x1  vss cparasitic c=10f
 xw1n   n1  vss cparasitic c=10f
 xw1v   v1  vss cparasitic c=15f
+* phase lines into the summing side, as extracted
+xw1x_p1    x1   p1   cparasitic c=0.098f
+xw1x_p1b   x1   p1b  cparasitic c=0.114f
+xw1x_p2    x1   p2   cparasitic c=0.097f
+xw1x_p2b   x1   p2b  cparasitic c=0.165f
+xw1n_p1    n1   p1   cparasitic c=0.009f
+xw1n_p1b   n1   p1b  cparasitic c=0.016f
+xw1n_p2    n1   p2   cparasitic c=0.102f
+xw1n_p2b   n1   p2b  cparasitic c=0.182f
+xw1c_p1    ci1  p1   cparasitic c=0.100f
+xw1c_p1b   ci1  p1b  cparasitic c=0.118f
+xw1c_p2    ci1  p2   cparasitic c=0.103f
+xw1c_p2b   ci1  p2b  cparasitic c=0.169f
 
 * C4, inverting and delay-free, reads v2 in p1 while integrator 2 holds
 xc4    x1  s4    cap_cmim w=7.621u l=7.621u
@@ -75,14 +90,27 @@ xs2a   ci2 p2 x2       vss sg13_lv_nmos w=1u l=0.13u ng=1
 xs2b   ci2 p1 n2       vss sg13_lv_nmos w=1u l=0.13u ng=1
 xs2c   x2  p1 vref_in  vss sg13_lv_nmos w=1u l=0.13u ng=1
 * dummies on the inverted phases
-xd2ax  x2  p2b x2  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xd2ac  ci2 p2b ci2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xd2bc  ci2 p1b ci2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xd2bn  n2  p1b n2  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xd2cx  x2  p1b x2  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xd2ax  x2  p2b x2  vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xd2ac  ci2 p2b ci2 vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xd2bc  ci2 p1b ci2 vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xd2bn  n2  p1b n2  vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xd2cx  x2  p1b x2  vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xw2x   x2  vss cparasitic c=10f
 xw2n   n2  vss cparasitic c=10f
 xw2v   out vss cparasitic c=15f
+* phase lines into the summing side, as extracted
+xw2x_p1    x2   p1   cparasitic c=0.104f
+xw2x_p1b   x2   p1b  cparasitic c=0.127f
+xw2x_p2    x2   p2   cparasitic c=0.098f
+xw2x_p2b   x2   p2b  cparasitic c=0.153f
+xw2n_p1    n2   p1   cparasitic c=0.180f
+xw2n_p1b   n2   p1b  cparasitic c=0.206f
+xw2n_p2    n2   p2   cparasitic c=0.129f
+xw2n_p2b   n2   p2b  cparasitic c=0.106f
+xw2c_p1    ci2  p1   cparasitic c=0.105f
+xw2c_p1b   ci2  p1b  cparasitic c=0.131f
+xw2c_p2    ci2  p2   cparasitic c=0.103f
+xw2c_p2b   ci2  p2b  cparasitic c=0.156f
 
 * C5, non-inverting and delayed, samples v1 at the end of p1
 xc5    x2  s5    cap_cmim w=31.52u l=31.52u
