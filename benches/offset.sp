@@ -56,6 +56,13 @@ run
 rusage all
 
 * ---------------------------------------------------------------- offset
+* The end of the run is read before linearize, which lays its grid out to
+* the stop time of .tran whether or not the run got there. A failed let
+* keeps the value before it, so a run with no time points ends at zero.
+let last = 0
+let last = time[length(time)-1]
+set run_end = "$&last"
+
 * bp is read 470 ns after each rising clock edge, at the end of p1, and the
 * reading is interpolated on a uniform grid so that no measure is printed.
 linearize v(bp) v(vref_out)
@@ -73,7 +80,7 @@ while cycle le 10
   let cycle    = cycle + 1
 end
 * A run that stopped early prints no figure, so the sample fails.
-if last lt stop - 10n
+if $run_end lt stop - 10n
   echo "offset: the run ended before 11 us, no figure"
 else
   let vout_offset_mv = 1000*total/10

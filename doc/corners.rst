@@ -5,11 +5,14 @@ Crossed corners, mismatch and speed
 This page records the runs that CI does not make: the crossed corners, the
 offset samples at the two outer corners, fp and Q over mismatch seeds, and
 the whole-channel decks without their speed settings. Each was run once by
-the make target named in its section, on the design of commit 1a7edc7 with
-the drawn core simulated as its extraction, and its figures come from that
-run's printout. The next commit gave the clock bench its supply decoupling,
-which the crossings ran without, and changed no other bench that these
-runs use.
+the make target named in its section, and its figures come from that run's
+printout. Sections 1 and 2 were run on the design of commit e0c117a, which
+drew the summing-side dummies of the core again. The next commit changed
+only the offset bench's check of a run that stops, which moves no figure of
+a run that ends. Section 3 was run on the design of commit 1a7edc7, before
+the dummies changed, and its figures are not yet repeated on the present
+core. The drawn core is simulated as its extraction, and section 2 also
+runs the schematic core.
 
 1. Crossed corners
 ==================
@@ -49,9 +52,9 @@ given in the following table.
      - wcs, the fast_hot corner with the slow passives
 
 Every block works at every crossing, and every row that these benches
-carry is met there, so no crossing needed a mend or a row of its own. The
-biquad's output offset without mismatch stays within the offset row's
-5 mV at every crossing. The following table gives the figures.
+carry is met there, so no crossing needed a mend or a row of its own. On
+the extraction the biquad's output offset without mismatch stays within the
+offset row's 5 mV at every crossing. The following table gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +78,7 @@ biquad's output offset without mismatch stays within the offset row's
    * - delayed-phase lead
      - 12.00 ns
      - 7.70 ns
-     - 9.20 ns
+     - 9.19 ns
      - 10.34 ns
    * - envelope step
      - 17.33 mV
@@ -87,11 +90,11 @@ biquad's output offset without mismatch stays within the offset row's
      - 0.81 %
      - 0.80 %
      - 0.40 %
-   * - biquad output offset, no mismatch
-     - -2.41 mV
-     - -2.87 mV
-     - -2.95 mV
-     - -3.85 mV
+   * - biquad output offset, extracted, no mismatch
+     - +0.07 mV
+     - -0.09 mV
+     - +0.16 mV
+     - -1.45 mV
    * - comparator offset, no mismatch
      - 0.03 mV
      - 0.03 mV
@@ -108,30 +111,46 @@ ff_wcs that of fast_hot.
 2. Offset at the outer corners
 ==============================
 
-``make offset-corners`` runs the 30 offset samples of CI's tt row at
-slow_cold and fast_hot. The following table gives what they gave.
+``make offset-corners`` runs the 30 offset samples of CI's tt rows at
+slow_cold and fast_hot, on the extraction (``signoff/channel.toml``) and on
+the schematic core with its estimated wire loads
+(``signoff/schematic.toml``). The following table gives what they gave.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 18 66
+   :widths: 14 14 14 58
 
    * - Corner
+     - View
      - Samples
      - Offset
-   * - fast_hot
-     - 30 of 30
-     - -5.44 to -3.99 mV, mean -4.60 mV, sigma 0.37 mV, so mean less
-       3 sigma is -5.71 mV against -5 mV
    * - slow_cold
+     - extracted
      - 29 of 30
-     - -2.68 to -0.77 mV, mean -1.65 mV, sigma 0.57 mV, so mean less
-       3 sigma is -3.38 mV; sample 29 stopped in its operating point
+     - -0.19 to +1.51 mV, mean +0.85 mV, sigma 0.59 mV, so mean and
+       3 sigma span -0.91 to +2.60 mV; sample 18 stopped in its operating
+       point
+   * - slow_cold
+     - schematic
+     - 30 of 30
+     - +0.12 to +1.70 mV, mean +1.16 mV, sigma 0.39 mV, so mean and
+       3 sigma span -0.01 to +2.32 mV
+   * - fast_hot
+     - extracted
+     - 30 of 30
+     - -2.67 to -0.61 mV, mean -1.51 mV, sigma 0.51 mV, so mean and
+       3 sigma span -3.05 to +0.03 mV
+   * - fast_hot
+     - schematic
+     - 30 of 30
+     - -1.29 to +0.51 mV, mean -0.44 mV, sigma 0.44 mV, so mean and
+       3 sigma span -1.76 to +0.88 mV
 
-At fast_hot the offset row is missed by 0.71 mV, and at slow_cold the
-stopped sample leaves the row unmeasured although the other 29 meet it.
-The offset is nearly all the systematic part that the drawn phase lines
-add, which the 0.3 um dummies take from -8.3 to -4.6 mV at fast_hot
-(Design failures, section 8.10). ``signoff/pending`` holds both.
+Both views meet the offset row's 5 mV at fast_hot, and the schematic meets
+it at slow_cold. On the extraction at slow_cold the stopped sample leaves
+the row unmeasured although the other 29 meet it, and the figures there
+depend on the state that the run starts from (Design failures, section
+8.13). ``signoff/pending`` holds that item.
 
 3. fp and Q over mismatch seeds
 ===============================

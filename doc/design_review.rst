@@ -6,7 +6,8 @@ The plan was reviewed by working concrete cases through it at the worst corner
 with real loads. The table below holds each finding that held, its severity,
 the fix, and the bench or run that covers it. Findings DR-1 to DR-10 come from
 the review of the plan, R2-1 to R2-4 from a second review of the plan, and
-R3-1 to R3-7 from the review of the first transistor cut.
+R3-1 to R3-7 from the review of the first transistor cut, and R4-1 from a
+check of the offset on the schematic core.
 
 1. Findings
 ===========
@@ -206,4 +207,11 @@ medium where it costs a limit.
        are drawn in xschem, and the decks share
        ``benches/biquad_fixture.spice``.
      - ``make netlists``, which every CI run builds.
+   * - R4-1
+     - The offset was judged on the extraction alone, and the schematic
+       missed it.
+     - high
+     - One-contact 0.4 um dummies. The schematic carries the extracted
+       phase couplings.
+     - ``offset`` of ``signoff/schematic.toml``; ``make offset-corners``.
 

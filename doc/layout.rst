@@ -146,24 +146,25 @@ each.
      - Wiring
      - Largest parts
    * - x1
-     - 27.9 fF
+     - 27.5 fF
      - vss 14.2, ci1 3.9, vref_in 2.7, s4 1.7, n1 1.4 fF
    * - x2
-     - 40.6 fF
-     - vss 17.6, sd 7.1, s5 3.9, s3 2.5, vref_in 2.1 fF
+     - 40.1 fF
+     - vss 17.7, sd 7.1, s5 3.9, s3 2.5, vref_in 2.1 fF
    * - n1
-     - 21.9 fF
-     - vss 8.6, amplifier 1's tail 4.1, ci1 2.1, vref_in 2.1 fF
+     - 21.7 fF
+     - vss 8.7, amplifier 1's tail 4.1, ci1 2.1, vref_in 2.1 fF
    * - n2
-     - 16.4 fF
+     - 16.2 fF
      - vss 6.2, amplifier 2's tail 3.9, vref_in 1.7 fF
 
 On ``x2`` the metal of its ten switches, C3's trim bus, the TopMetal1
 bridges and the plate edges of five capacitors make up most of it. No phase
-line couples more than 0.5 fF into any summing node, but the inverted
-phases couple up to four times more than the early ones, which sets the
-width of the dummies (Design failures, section 8.10). ``signoff/pending``
-holds the wiring aim as open.
+line couples more than 0.21 fF into any summing-side node. Each dummy has
+its gate contact on the side of the phase lines alone, so that an inverted
+phase couples about as much as an early one, and the hand-written core
+carries these couplings as wire loads (Design failures, section 8.12).
+``signoff/pending`` holds the wiring aim as open.
 
 5. Extracted netlist
 ====================
@@ -172,7 +173,7 @@ holds the wiring aim as open.
 ``layout/merge_fingers.py``, and writes the netlist that both
 configurations simulate. Magic's netlist is flat and gives each gate
 finger its own transistor, 392 devices against the 160 that LVS matches,
-with 994 wiring capacitors of 1277 fF in all. The script joins the
+with 994 wiring capacitors of 1275 fF in all. The script joins the
 fingers of one size between the same nets into one instance with m equal to
 their count and the mean junction areas and perimeters, which the kit's
 model multiplies back, and keeps every capacitor, resistor and net as Magic

@@ -50,13 +50,14 @@ C2 carries the fine fp trim, C4 the coarse fp and Q trim, and C3 the gain.
 ===============
 
 The input is the typical ring-down and tone of the extracted core of
-commit 1a7edc7 with every array at mid code, in the channel's decks. The ring-down comes from
-``signoff sim`` of ``ringdown_mid`` at tt, which gave fp -0.197 % and
-Q +0.103 % for the positive step, and fp -0.196 % and Q +0.090 % for the
-negative step. The tone comes from ngspice on a copy of the typical
-``tone`` deck with the mid-code subcircuit in place of the chosen one,
-which gave Hp +5.835 % at the nominal fp. The mean of the two steps is the
-input, so that the trim centres the two polarities.
+commit e0c117a with every array at mid code, in the channel's decks. The
+ring-down comes from ``signoff sim`` of ``ringdown_mid`` at tt, which gave
+fp -0.200 % and Q +0.017 % for the positive step, and fp -0.200 % and
+Q -0.054 % for the negative step. The tone comes from ``signoff sim`` of
+``tone`` at tt on a copy of the project whose deck holds the mid-code
+subcircuit in place of the chosen one, which gave Hp +5.869 % at the
+nominal fp. The mean of the two steps is the input, so that the trim
+centres the two polarities.
 
 The table below gives the input and the output of the search.
 
@@ -69,13 +70,13 @@ The table below gives the input and the output of the search.
      - Q
      - Hp at nominal fp
    * - Measured at mid code
-     - -0.197 %
-     - +0.097 %
-     - +5.835 %
+     - -0.200 %
+     - -0.019 %
+     - +5.869 %
    * - Predicted at C2 15, C3 9, C4 16
-     - -0.052 %
-     - -0.003 %
-     - -0.422 %
+     - -0.055 %
+     - -0.119 %
+     - -0.383 %
 
 The search refers the Hp error to the actual pole through the detuning
 2Q dfp/fp, predicts every one of the 32768 code sets to first order, and
@@ -90,7 +91,7 @@ networks, typed by hand.
 
 The codes are written by::
 
-    python3 benches/trim_codes.py -0.197 0.097 5.835
+    python3 benches/trim_codes.py -0.200 -0.019 5.869
 
 which reads the capacitors from spice/gt_biquad.spice and rewrites
 benches/trim_codes.spice.
