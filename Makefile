@@ -82,11 +82,10 @@ carrier-phase: netlists rtl extraction
 # ---------------------------------------------------------------- mismatch and crossings
 # Runs outside CI, recorded in doc/corners.rst. offset-corners takes the 30
 # offset samples to the other two corners, on the extraction and on the
-# schematic, fp-mismatch prints fp and Q over
-# ten seeds at tt, speed-check runs the whole-channel decks at the corners of
-# their rows without their speed settings, and crossings runs each block's
-# shortest bench at the four crossed corners of signoff/crossings.toml once,
-# without mismatch.
+# schematic, fp-mismatch prints fp and Q over ten seeds at tt, speed-check
+# runs the whole-channel decks at the corners of their rows without their
+# speed settings, and crossings runs each block's shortest bench at the four
+# crossed corners of signoff/crossings.toml once, without mismatch.
 
 MISMATCH_OUT  := build/signoff/mismatch
 CROSSED       := ss_hot,ff_cold,ss_bcs,ff_wcs

@@ -163,5 +163,5 @@ signoff/channel.toml rearm --corner tt`.
 | python/ | fits, error budget, solver and charge model |
 | layout/ | the Magic script of the core, the rule script and the picture script |
 | tests/ | Python tests; tests/cases/ holds the synthetic records that tests/cases/make_post_cases.py writes and the rule script's layouts that tests/cases/rules/make_cases.py writes; tests/faults/ holds the planted faults |
-| signoff/ | channel.toml, biquad.toml, schematic.toml, crossings.toml, the locked limits, and pending |
+| signoff/ | channel.toml, biquad.toml, schematic.toml, crossings.toml, simulator.toml (the solver options of the channel and the schematic core), the locked limits, and pending |
 | doc/ | design review, failures, trim codes, the carrier-phase record, plots |
