@@ -152,7 +152,7 @@ medium where it costs a limit.
      - The second stage drives a linear rppd load. ``amp_loop`` reads A0 at
        the ends of the output range of the keyed ``wake_fp`` run at tt,
        which ``wake_fp`` prints. ``ringdown_fit.py`` prints the fit's rms
-       residual against the first peak, 0.026, 0.005 and 0.037 % of it at
+       residual against the first peak, 0.029, 0.005 and 0.051 % of it at
        tt, slow_cold and fast_hot in the CI run named in the README's
        results. The large-signal integrator transient is not run.
      - ``amp_gain_spread`` and ``ringdown_polarity`` at every corner.

@@ -9,8 +9,9 @@ clock). The bandpass is the Sanchez-Sinencio, Silva-Martinez and Geiger type-I
 integrator, built on two-stage Miller amplifiers of 40 dB with a linear
 load. This is the second transistor cut of the whole channel, closed at the
 three corners. The biquad core is drawn in Magic, and every bench that holds
-it, in both configurations, simulates its extraction, while the other
-blocks are simulated as schematics.
+it in the channel and biquad configurations simulates its extraction, while
+the other blocks are simulated as schematics. The output offset is judged
+on the schematic core as well, in its own configuration.
 
 ## 1. Block diagram
 
@@ -42,28 +43,30 @@ describes the drawn core and its checks.
 ## 2. Results
 
 All figures below come from one run, the CI run (`bash .ci/run`, which
-calls `signoff run signoff/biquad.toml` and `signoff run
-signoff/channel.toml`) on a clean clone of commit 2a19a16. The biquad core
-is simulated as its extraction, with the fingers of each device merged
-(`make extraction`), and the other blocks as schematics. Nothing is
-modelled yet. The trim codes in force are C2 15, C3 9 and C4 16, chosen
-from the typical extraction as the page "Trim codes of the biquad" in doc/
-records. The table gives each row of the limits and of the project's own
-with its figure at each corner that the run gives it.
+calls `signoff run` on `signoff/biquad.toml`, `signoff/channel.toml` and
+`signoff/schematic.toml`) on a clean clone of commit 8f9dad2. The biquad
+core is simulated as its extraction, with the fingers of each device merged
+(`make extraction`), and the other blocks as schematics. The offset row
+also gives the figure of the schematic core with its estimated wire loads,
+from `signoff/schematic.toml`. Nothing is modelled yet. The trim codes in
+force are C2 15, C3 9 and C4 16, chosen from the typical extraction as the
+page "Trim codes of the biquad" in doc/ records. The table gives each row
+of the limits and of the project's own with its figure at each corner that
+the run gives it.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| fp error after trim | within 1.0 % | -0.101 % | -0.005 % | -0.327 % |
-| fp error after trim, biquad configuration | within 1.0 % | -0.110 % | +0.003 % | -0.189 % |
-| Q error after trim | within 5 % | -0.06 % | +2.19 % | -3.62 % |
-| Hp error after trim | within 6 % | -0.60 % | +1.11 % | -4.20 % |
-| Q error at mid code (stretch) | within 3 % | +0.10 % | | |
+| fp error after trim | within 1.0 % | -0.098 % | -0.006 % | -0.329 % |
+| fp error after trim, biquad configuration | within 1.0 % | -0.104 % | -0.004 % | -0.192 % |
+| Q error after trim | within 5 % | +0.16 % | +2.17 % | -3.58 % |
+| Hp error after trim | within 6 % | -0.68 % | +1.07 % | -4.14 % |
+| Q error at mid code (stretch) | within 3 % | -0.05 % | | |
 | amplifier A0, both amplifiers | 38.5 to 41.5 dB | 40.68 dB | 40.30 dB | 40.96 dB |
 | phase margin, first and second | at least 60 deg | 82.9 and 69.0 deg | 82.5 and 69.1 deg | 83.6 and 68.8 deg |
 | A0 over the output range (own) | within 4 % | 1.13 % | 2.79 % | 1.57 % |
-| fp of the two step polarities (own) | within 0.2 % | +0.001 % | -0.007 % | +0.001 % |
-| charge left on the references (own) | within 0.1 % | -0.012 % | +0.015 % | -0.012 % |
-| output offset, 30 samples, mean and 3 sigma | within 5 mV | -3.70 to -2.04 mV | | |
+| fp of the two step polarities (own) | within 0.2 % | +0.001 % | -0.007 % | +0.000 % |
+| charge left on the references (own) | within 0.1 % | -0.014 % | +0.014 % | -0.014 % |
+| output offset, 30 samples, mean and 3 sigma | within 5 mV | -1.08 to +1.10 mV extracted; on the schematic -0.13 to +1.47 mV | | |
 | comparator offset, 30 samples (own) | within 2 mV | -1.78 to +1.59 mV | | |
 | noise margin, 6 sigma plus 5 mV (own) | at most 15 mV | 19.0 mV, missed | 16.7 mV, missed | 21.7 mV, missed |
 | envelope step (own) | at least 15 mV | 22.2 mV | 23.3 mV | 20.9 mV |
@@ -71,22 +74,24 @@ with its figure at each corner that the run gives it.
 | clock non-overlap (own) | at least 5 ns | 9.99 ns | 13.97 ns | 7.88 ns |
 | delayed-phase lead (own) | at least 3 ns | 9.14 ns | 12.78 ns | 7.19 ns |
 | bias settling | at most 20 us | 1.61 us | 1.88 us | 1.10 us |
-| supply current | at most 250 uA | 79.3 uA | | |
-| wake at fp | within 150 cycles | 58 cycles | 63 cycles | 63 cycles |
+| supply current | at most 250 uA | 79.2 uA | | |
+| wake at fp | within 150 cycles | 53 cycles | 58 cycles | 58 cycles |
 | wake at 0.7 fp | never | 0 wakes | 0 wakes | 0 wakes |
 | wake at 1.4 fp | never | 0 wakes | 0 wakes | 0 wakes |
-| re-arm run, first wake at fp | within 150 cycles | 58 cycles | | |
+| re-arm run, first wake at fp | within 150 cycles | 53 cycles | | |
 | re-arm run, wake at the end of the pulse | low | 0 V | | |
 | re-arm run, 0.7 fp after the pulse | never | 0 wakes | | |
-| re-arm run, fp again | within 150 cycles | 68 cycles | | |
+| re-arm run, fp again | within 150 cycles | 63 cycles | | |
 
 The missed rows are open in signoff/pending with their cause, and so are
 the rows of the model, the counter's bench and the flow, which are not
 built yet. The noise is an estimate from .noise with the clocks held in one
-phase at a time. The ring-down fits leave an rms residual of 0.026 %,
-0.005 % and 0.037 % of the first peak at tt, slow_cold and fast_hot. The
-drawn core's own figures, its area of 40,106 um2 and its 1277 fF of
-wiring, come from the same run of `signoff/biquad.toml`.
+phase at a time. The ring-down fits leave an rms residual of 0.029 %,
+0.005 % and 0.051 % of the first peak at tt, slow_cold and fast_hot. The
+drawn core's own figures, its area of 40,106 um2 and its 1275 fF of
+wiring, come from the same run of `signoff/biquad.toml`. The offset at
+slow_cold and fast_hot is recorded on the page "Crossed corners, mismatch
+and speed" in doc/.
 
 At tt the channel woke after 58 cycles at each of four carrier phases in
 `make carrier-phase`, run on the first cut and recorded in
@@ -97,27 +102,28 @@ doc/channel_tt.png shows `bp`, `vref_out` and `cmp` of the tt run of
 The time of each bench in the same CI run, from ngspice's `rusage`, is
 given below, one ngspice thread a run. The runs are bound by the CPU, so
 the elapsed time that `rusage` prints is their CPU time. CI runs the
-benches side by side on the machine's 8 cores. The whole CI run took 35 minutes, and both
-configurations took 178 CPU minutes against the budget of 200. The re-arm
-run took 15.6, over the 15 allowed for one run, which is open in
-signoff/pending.
+benches side by side on the machine's 8 cores. The whole CI run took
+58 minutes, and the three configurations took 307 CPU minutes against the
+budget of 200. The re-arm run took 22.4, over the 15 allowed for one run.
+Both are open in signoff/pending.
 
 | bench | runs | CPU minutes a run | accepted and rejected points a run |
 |---|---|---|---|
-| ringdown, biquad configuration | 3 | 5.0 to 5.2 | 84,000 and 18,000 |
+| ringdown, biquad configuration | 3 | 8.0 to 8.6 | 82,000 to 84,000 and 17,000 to 18,000 |
 | amp_loop | 3 | under 0.1 | |
-| bias_start | 3 | under 0.1 | 800 and 100 |
-| clkgen | 3 | 0.7 | 11,000 and 1,500 |
-| envdet | 3 | 0.3 | 33,000 and 800 |
-| noise | 3 | 1.4 to 1.5 | |
-| offset | 30 | 0.8 on average | 5,100 and 2,100 |
-| comp_offset | 30 | 0.2 on average | 6,100 and 2,100 |
-| ringdown | 3 | 6.4 to 6.7 | 68,000 and 27,000 |
-| ringdown_mid | 1 | 6.6 | 68,000 and 27,000 |
-| tone | 3 | 5.5 to 5.8 | 63,000 and 20,000 |
-| wake_fp | 3 | 5.4 to 5.6 | 45,000 and 18,000 |
-| wake_low, wake_high | 3 each | 8.1 to 8.6 | 71,000 and 29,000 |
-| rearm | 1 | 15.6 | 133,000 and 50,000 |
+| bias_start | 3 | under 0.1 | 600 to 800 and 30 to 110 |
+| clkgen | 3 | 1.0 to 1.2 | 11,000 and 1,400 to 1,500 |
+| envdet | 3 | 0.3 to 0.5 | 33,000 and 500 to 800 |
+| noise | 3 | 1.9 to 2.2 | |
+| offset | 30 | 1.2 on average | 5,100 and 1,900 to 2,100 |
+| offset, schematic configuration | 30 | 0.7 on average | 5,100 to 5,200 and 2,000 to 2,100 |
+| comp_offset | 30 | 0.3 on average | 6,000 to 6,100 and 2,000 to 2,100 |
+| ringdown | 3 | 12.3 to 13.0 | 68,000 and 27,000 |
+| ringdown_mid | 1 | 12.7 | 68,000 and 27,000 |
+| tone | 3 | 10.9 to 12.1 | 62,000 to 63,000 and 20,000 |
+| wake_fp | 3 | 7.5 to 8.0 | 40,000 to 42,000 and 16,000 to 17,000 |
+| wake_low, wake_high | 3 each | 11.4 to 12.9 | 68,000 to 71,000 and 26,000 to 29,000 |
+| rearm | 1 | 22.4 | 129,000 and 48,000 |
 
 ## 3. Use
 
