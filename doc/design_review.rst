@@ -5,7 +5,7 @@ Design review of the channel
 The plan was reviewed by working concrete cases through it at the worst corner
 with real loads. The table below holds each finding that held, its severity,
 the fix, and the bench or run that covers it. Findings DR-1 to DR-10 come from
-the review of the plan, R2-1 to R2-4 from a second review of the plan, and
+the review of the plan, R2-1 to R2-4 from a second review of the plan,
 R3-1 to R3-7 from the review of the first transistor cut, and R4-1 from a
 check of the offset on the schematic core.
 
